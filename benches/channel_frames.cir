@@ -24,6 +24,16 @@ Rbias bsup ibias 10meg
 * clocked gate spent longer between the rails and the frames ran slower
 Vclk clk_src 0 pulse({vdd} 0 {tclk-1n} 2n 2n {tclk/2-2n} {tclk})
 Xclk clk clk_src vdd 0 sg13g2_inv_1
+
+* PACING
+* Breakpoints every 0.4 ns from 0.4 ns before to 2.4 ns after each clock edge, so that no step spans
+* the edge. A step across it switches all of the DAC's clocked logic in one Newton solve, and without
+* voltage limiting in PSP103 the iterate can run away and stop the run with 'timestep too small'.
+* Each source drives only its own resistor; its edges must follow Vclk's.
+Vpace_early pace_early 0 pulse(0 1 {tclk-0.4n} 0.4n 0.4n 0.4n {tclk/2})
+Rpace_early pace_early 0 1k
+Vpace_late pace_late 0 pulse(0 1 {tclk+1.2n} 0.4n 0.4n 0.4n {tclk/2})
+Rpace_late pace_late 0 1k
 Vrst rst_src 0 pwl(0 0 {t0-tclk/2} 0 {t0-tclk/2+20n} {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 5f

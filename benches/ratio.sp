@@ -24,6 +24,14 @@ Xterm term ibias nbias vdd 0 termination
 Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
 Xclk clk clk_src vdd 0 sg13g2_inv_1
 
+* PACING
+* Breakpoints every 0.4 ns from 0.4 ns before to 2.4 ns after the instant where Xclk switches, 10 ns
+* into each 20 ns source edge, so that no step spans it (see the channel decks)
+Vpace_early pace_early 0 pulse(0 1 9.6n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_early pace_early 0 1k
+Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_late pace_late 0 1k
+
 * CONTROLS
 * Each window of three clocks clears C_L and charges C_R, charges C_R to the window's bit, then shares.
 * Window 0 shares ground for the switches' offset; windows 1 to 3 share VREF at trim codes 0, 32 and 63.

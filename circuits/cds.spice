@@ -58,10 +58,12 @@ Xpreon pre_on conv_late pre vdd vss sg13g2_nor2b_1
 Xpreb pre_b pre_on vdd vss sg13g2_inv_1
 Xprelate pre_late pre_on vdd vss sg13g2_dlygate4sd1_1
 
-* C_samp is shorted from clock 1 to clock 4 only, so that the charge that it held through the
-* last conversion reaches vrst after the preamp has sampled vrst in clock 0.
+* C_samp is shorted from the falling edge of clock 1 to the end of clock 4. Its charge from the
+* last conversion kicks vrst and vp, so it must wait until the preamp's reset and hold switches
+* have opened at the rising edge, or it shifts vp for the whole frame.
 Xdischargeq discharge_q discharge_qb clk pre conv_b vdd vss sg13g2_dfrbp_1
-Xdischargeon discharge_on pre_on discharge_q vdd vss sg13g2_and2_1
+Xdischargelow discharge_low discharge_q clk_b vdd vss sg13g2_dlhq_1
+Xdischargeon discharge_on pre_on discharge_low vdd vss sg13g2_and2_1
 Xdischargeb discharge_b discharge_on vdd vss sg13g2_inv_1
 
 * The complement gate opens in conversion too: closed, its gate oxide would leak into top. The

@@ -60,6 +60,17 @@ CDS and comparator
   be smaller and flatter, and its gate leakage on inp a few pA at most. This was seen in a scratch run
   only; the cds benches still load the held node with the stand-in.
 
+- Two frames at the same Inject level (0.4 V at gain 1) gave codes 750 and 749 at tt and 754 and
+  750 at ff_hot (channel_repeat). In the second frame at tt the held node sat 1.0 mV (1.7 LSB) lower,
+  although VP's step was the same within 51 uV: the whole of VP's pedestal lay 7.4 mV below V_RST,
+  and the flip passes a common shift of VP to the held node through C_T, about 0.13 of it. The short
+  of C_samp began at the rising edge of clock 1, the edge that opens the preamp's reset and hold
+  switches, and the last conversion's charge on top (C_T and the comparator input at about 0.6 V)
+  kicked V_RST and VP while those switches were still turning off. A kit latch on the inverted clock
+  now starts the short at the falling edge of clock 1, after both have opened, and V_RST still has
+  3.5 clocks to recover before the pre sample. The same level then gave 750 twice at tt and 754 twice
+  at ff_hot, and the CDS rows did not move (ghost 0.0005 to 0.027 LSB at tt, ss_cold and ff_hot).
+
 - Open: at ff_hot the held top plate moves 0.37 LSB over the 55 conversion clocks at full scale,
   against 0.25 LSB, while the other corners stay under 0.1 LSB. The leakage path has not been
   isolated yet.
@@ -106,28 +117,24 @@ Benches
   at tt the gain-10 deck stopped with 'timestep too small' during the warm-up. The channel decks set
   ngspice's rshunt to 1e12 (1 TOhm from every node to ground, under 1 pA at these levels), with which
   the operating point converges by gmin stepping.
-- Open: the whole-channel decks stop with 'timestep too small' part way through, about once in
-  5 to 30 us of simulated time, at any corner. Every stop falls within a few ns of a clock edge,
-  most about 1 ns after it, where the DAC's delayed clock opens its phases, and ngspice reports no
-  node: Newton iteration fails at every step down to the smallest, so it is not a step-size limit.
-  Scratch copies of the gain-10 and channel decks at tt, each changed in one way, gave these stops:
-
-  - 100 Newton iterations a step in place of 10 (itl4): the same stop at the same instant.
-  - gmin 1e-10; the KLU solver; 10 ns or 100 us as the largest step (the smallest step is 1e-11 of
-    it, so 1e-15 s at 100 us); d_cosim's output delay at 20 ns; 2 ns clock source edges in place
-    of 20 ns: each moved the stop (5.5 to 27.6 us) but did not remove it.
-  - The CDS's charge pump replaced by a fixed -0.34 V: a stop at 7.58 us.
-  - The DAC's boosted gate drivers replaced by plain inverters: a stop at 6.56 us.
-  - The DAC's clock pin held low, with and without the pump: no stop in 15 us, twice.
-
-  So the DAC's clocked logic (flip-flops, phase gates and switches) is where the solver fails, not
-  the boosters or the pump. ngspice's convergence test returns 'not converged' without naming a
-  node when a node voltage is NaN, which matches the 'cause unrecorded' of these stops. With its
-  debug messages on (`set ngdebug`), the operating point of the same deck already shows 'node vref
-  is nan' on its first iterations, with any one block removed and with ideal resistors in place of
-  the V_RST ladder; the ten messages that ngspice allows were used up there, so the stop itself
-  could not be read this way. Which device evaluates to NaN at the clock edge has not been found
-  yet. Until it is, the channel rows stay reported and open (signoff/pending).
+- The whole-channel decks stopped with 'timestep too small' part way through, about once in
+  5 to 30 us of simulated time, at any corner, and ngspice named no node or a quiet one (vref).
+  Every stop fell within a few ns of a clock edge. In scratch copies, more Newton iterations
+  (itl4), gmin, KLU, other largest steps, d_cosim's delay, sharper clock edges, a fixed negative
+  rail in place of the CDS pump and plain inverters in place of the DAC's boosters each moved the
+  stop without removing it; with the DAC's clock held low it went away. The cause is recorded in
+  the tool notes (Whole-channel transients): a step of 0.1 to 1 ns that spans the clock inverter's
+  switching puts the whole of the DAC's clocked logic into one Newton solve. PSP103 has no voltage
+  limiting, so the iterate can run off to 1e3 V or more, where the model returns NaN, and every
+  smaller retry starts from there until the step falls below the minimum. Each channel deck and the
+  ratio deck now carry two pacing sources, each into its own resistor and connected to nothing
+  else, which place breakpoints 0.4 ns apart from 0.4 ns before to 2.4 ns after every crossing of
+  the clock inverter. No step then spans an edge, and the quiet stretches keep the 1 ns step.
+  The case kept for study is sample 10 of the ratio bench at tt: without the pacing it stops at
+  166.7 ns, 0.5 ns after the second rising crossing (166.25 ns), after 8 s; with it, the run ends
+  with a ratio error of 2.76%. With the pacing the ratio bench gave a value in all 80 of its runs
+  at the four corners, and the frame deck converted 0.33 V on Inject to code 632 at tt, as before
+  the stops appeared (`signoff sim` of each at each corner named).
 - The whole channel is slow in ngspice: about 450 PSP transistors, and Newton iterations spend most
   of the time loading the device models. A 45 us deck of four frames took 2057 to 2115 s of CPU
   at ss_hot and ff_hot in the last whole run, about 46 s per simulated microsecond. The repeated
@@ -135,18 +142,11 @@ Benches
 
 - The ratio bench gave no value in 21 of its 80 mismatch runs. At ss_cold 16 of 20 runs failed
   their operating point; with rshunt (1 TOhm from every node to ground), as in the channel decks,
-  1 of 8 failed there, in the transient. The rest, and 4 of 20 at tt, stop with 'timestep too small'
-  at a clock edge, the same solver stop as in the channel decks, within 2 us of DAC activity. A
-  scratch copy at tt with 2 ns clock edges still stopped in 2 of 20 runs, and one without the clear
-  switch in 2 of 20. One of those runs (tt, sample 10) stops 0.5 ns after the second rising clock
-  edge, 12 s of CPU in, and gives a quick case to study. Changed one at a time in scratch copies:
-  200 Ohm to 20 Ohm in series with VREF, or 2 to 12 pF on VREF, gave the same stop at the same
-  instant ('trouble with node vref'); 1 mOhm in series with VREF, or the VREF charge switch
-  removed, or the boosters' VREF devices removed, ran the whole bench; the comparator removed moved
-  the stop to 1.65 us. At the stop every node near VREF is quiet (VREF at 0.6 V, the VREF switch and
-  the boosters off, C_R and C_L held at ground by the low and clear switches, their Vds near 1e-8 V,
-  which turn off at that edge). Any change to the netlist moves these stops, so one run that passes
-  proves little; the devices whose source is on VREF are the next suspects.
+  the operating point converges. The rest, 4 of 20 at tt among them, were the solver stops at a
+  clock edge described above, and the pacing cured them. Before the cause was found, changes near
+  VREF (1 mOhm in series with it, or the VREF charge switch or the boosters' VREF devices removed)
+  let the study case run to its end while 20 Ohm or 12 pF did not. Any change to the netlist moved
+  the stops, so a single passing run proved little.
 
 - rshunt in the dac_timing deck made its operating point fail at ss_cold with the tied trim banks,
   so that deck runs without it; it converges at all four corners through ngspice's transient

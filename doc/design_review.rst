@@ -117,3 +117,13 @@ the sign-off configuration or by a run named in the last column. No limit was ea
      - gain10.power_uw adds the controller's 10 uW budget until the flow reports its power, and the
        gain-10 bench runs with the IN pedestal at 1.0 V.
      - Row power.
+   * - R1
+     - The whole-channel decks stopped with 'timestep too small' near a clock edge at every corner,
+       and so did 6 of the 80 ratio runs, so gain10_slope, power and the channel's rows had no
+       figure.
+     - high
+     - Not a circuit fault: a time step spanning the clock inverter's switching sends Newton
+       iteration off through the DAC's clocked logic. Two pacing sources per deck place
+       breakpoints around every clock edge, so no step spans one.
+     - Rows gain10_slope and power at tt, dac_ratio and dac_ratio_spare over 80 runs, and the
+       channel decks at the four corners, all in the whole sign-off run.
