@@ -60,9 +60,10 @@ Xprelate pre_late pre_on vdd vss sg13g2_dlygate4sd1_1
 
 * C_samp is shorted from the falling edge of clock 1 to the end of clock 4. Its charge from the
 * last conversion kicks vrst and vp, so it must wait until the preamp's reset and hold switches
-* have opened at the rising edge, or it shifts vp for the whole frame.
+* have opened at the rising edge, or it shifts vp for the whole frame. The second flip-flop takes
+* the first one's output half a clock after it changed; a latch there raced it at the rising edge.
 Xdischargeq discharge_q discharge_qb clk pre conv_b vdd vss sg13g2_dfrbp_1
-Xdischargelow discharge_low discharge_q clk_b vdd vss sg13g2_dlhq_1
+Xdischargelow discharge_low discharge_lowb clk_b discharge_q conv_b vdd vss sg13g2_dfrbp_1
 Xdischargeon discharge_on pre_on discharge_low vdd vss sg13g2_and2_1
 Xdischargeb discharge_b discharge_on vdd vss sg13g2_inv_1
 

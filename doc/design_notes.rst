@@ -66,10 +66,14 @@ CDS and comparator
   and the flip passes a common shift of VP to the held node through C_T, about 0.13 of it. The short
   of C_samp began at the rising edge of clock 1, the edge that opens the preamp's reset and hold
   switches, and the last conversion's charge on top (C_T and the comparator input at about 0.6 V)
-  kicked V_RST and VP while those switches were still turning off. A kit latch on the inverted clock
-  now starts the short at the falling edge of clock 1, after both have opened, and V_RST still has
-  3.5 clocks to recover before the pre sample. The same level then gave 750 twice at tt and 754 twice
-  at ff_hot, and the CDS rows did not move (ghost 0.0005 to 0.027 LSB at tt, ss_cold and ff_hot).
+  kicked V_RST and VP while those switches were still turning off. The short now starts at the falling edge of clock 1, after both
+  have opened, and V_RST still has 3.5 clocks to recover before the pre sample. The same level then gave 750 twice at tt and 754 twice
+  at ff_hot, where the held node of the two frames differed by 51 uV (0.09 LSB) at the last firing,
+  and the CDS rows did not move (ghost 0.0005 to 0.027 LSB at tt, ss_cold and ff_hot). Those runs
+  delayed the short with a kit latch on the inverted clock, which closed at the same rising edge
+  that raised its input. The 12.8 MHz channel deck then stopped with 'timestep too small' at its
+  first clock edge (79 ns at tt), and ran on when the latch was replaced by a flip-flop on the
+  falling edge, whose input has been steady for half a clock when it samples.
 
 - Open: at ff_hot the held top plate moves 0.37 LSB over the 55 conversion clocks at full scale,
   against 0.25 LSB, while the other corners stay under 0.1 LSB. The leakage path has not been
