@@ -60,20 +60,23 @@ CDS and comparator
   be smaller and flatter, and its gate leakage on inp a few pA at most. This was seen in a scratch run
   only; the cds benches still load the held node with the stand-in.
 
-- Two frames at the same Inject level (0.4 V at gain 1) gave codes 750 and 749 at tt and 754 and
-  750 at ff_hot (channel_repeat). In the second frame at tt the held node sat 1.0 mV (1.7 LSB) lower,
+- Two frames at the same Inject level (0.4 V at gain 1) gave codes 750 and 749 at tt and 754 and 750
+  at ff_hot (channel_repeat). In the second frame at tt the held node sat 1.0 mV (1.7 LSB) lower,
   although VP's step was the same within 51 uV: the whole of VP's pedestal lay 7.4 mV below V_RST,
   and the flip passes a common shift of VP to the held node through C_T, about 0.13 of it. The short
   of C_samp began at the rising edge of clock 1, the edge that opens the preamp's reset and hold
   switches, and the last conversion's charge on top (C_T and the comparator input at about 0.6 V)
-  kicked V_RST and VP while those switches were still turning off. The short now starts at the falling edge of clock 1, after both
-  have opened, and V_RST still has 3.5 clocks to recover before the pre sample. The same level then gave 750 twice at tt and 754 twice
-  at ff_hot, where the held node of the two frames differed by 51 uV (0.09 LSB) at the last firing,
-  and the CDS rows did not move (ghost 0.0005 to 0.027 LSB at tt, ss_cold and ff_hot). Those runs
-  delayed the short with a kit latch on the inverted clock, which closed at the same rising edge
-  that raised its input. The 12.8 MHz channel deck then stopped with 'timestep too small' at its
-  first clock edge (79 ns at tt), and ran on when the latch was replaced by a flip-flop on the
-  falling edge, whose input has been steady for half a clock when it samples.
+  kicked V_RST and VP while those switches were still turning off. The short now starts at the
+  falling edge of clock 1, after both have opened, and V_RST still has 3.5 clocks to recover before
+  the pre sample. A second flip-flop, on the inverted clock, passes the first one's output half a
+  clock later. In the last whole run the same level gave the same code twice at all four corners,
+  the gain-10 slope at tt rose from 18.47 to 18.81 LSB (frames 2 to 4 read 1 to 2 LSB lower before),
+  and the worst ghost went from 0.032 to 0.042 LSB (ss_cold).
+- A kit latch on the inverted clock first served in place of that flip-flop. It closed at the same
+  rising edge that raised its input, and the 12.8 MHz channel deck stopped with 'timestep too small'
+  at its first clock edge (79 ns at tt); the flip-flop samples an input that has been steady for
+  half a clock, and the deck ran to its end (2442 s in the last whole run). With the latch, the held
+  node of the two repeated frames at ff_hot differed by 51 uV (0.09 LSB) at the last firing.
 
 - Open: at ff_hot the held top plate moves 0.37 LSB over the 55 conversion clocks at full scale,
   against 0.25 LSB, while the other corners stay under 0.1 LSB. The leakage path has not been
@@ -140,8 +143,8 @@ Benches
   at the four corners, and the frame deck converted 0.33 V on Inject to code 632 at tt, as before
   the stops appeared (`signoff sim` of each at each corner named).
 - The whole channel is slow in ngspice: about 450 PSP transistors, and Newton iterations spend most
-  of the time loading the device models. A 45 us deck of four frames took 2057 to 2115 s of CPU
-  at ss_hot and ff_hot in the last whole run, about 46 s per simulated microsecond. The repeated
+  of the time loading the device models. With the pacing, a 45 us deck of four frames took 2724 to
+  3022 s of ngspice's analysis time in the last whole run, with all eight cores busy. The repeated
   level and the step at IN run as their own bench (channel_repeat) beside the four Inject levels.
 
 - The ratio bench gave no value in 21 of its 80 mismatch runs. At ss_cold 16 of 20 runs failed

@@ -22,7 +22,8 @@ the sign-off configuration or by a run named in the last column. No limit was ea
      - A clear with no firing (clocks 0 to 8) is not gated; only a clear after a firing waits for
        done. The DAC gates its clear with the retimed comp_en.
      - Row channel_repeat (one level above mid-scale in two consecutive frames, at every corner),
-       reported without gating until a whole run records it; the logic bench is not built yet.
+       met at every corner in the last whole run and still reported without gating; the logic
+       bench is not built yet.
    * - DR2
      - A PMOS-input StrongARM has at most 0.45 V of source-gate voltage at 0.6 V input, 1.08 V and
        -40 C, and needs about 100 ns to decide.
@@ -102,7 +103,8 @@ the sign-off configuration or by a run named in the last column. No limit was ea
        the IN range. Tying it to VSS, as first proposed, left 0.225 V across the off switch, which
        leaked about 46 pA at tt.
      - Row channel_in_gain1 (a step of 0.4 V at IN after Inject frames, compared with the same
-       step on Inject, at every corner), reported without gating until a whole run records it.
+       step on Inject, at every corner), met at every corner in the last whole run and still
+       reported without gating.
    * - R2-2
      - C_samp keeps a bright frame's charge until clock 5 and then dumps it into the V_RST ladder,
        so the next dark frame reads about 5 LSB high.

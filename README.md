@@ -25,12 +25,13 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 All figures below come from schematic simulations of the transistor-level blocks in ngspice
 (no layout is drawn yet), at the four corners of the specification: tt (1.2 V, 27 C), ss_cold
 (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last whole
-`signoff run signoff/pulskip.toml` (`make check` on a clean clone), except the two DAC timing rows,
-which come from `signoff sim signoff/pulskip.toml dac_timing` at the four corners on the same
-sources. The worst corner is given.
+`signoff run signoff/pulskip.toml` (`.ci/run` on a clean clone of the commit that starts the C_samp
+short from a falling-edge flip-flop). The worst corner is given.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
+| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.81 LSB (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.2 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
 | Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
@@ -42,30 +43,26 @@ sources. The worst corner is given.
 | Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 2.29 ns (ss_cold) | comparator |
 | Comparator offset sigma at 0.05 V, 19 to 20 samples (own row, reported) | 3 mV budget | 4.3 mV (ff_hot), 3.5 mV (tt): over budget | comparator_offset |
 | Comparator offset sigma at 0.3 and 0.59 V (own rows, reported) | 3 mV budget | 3.6 mV (ff_hot): over budget; 2.5 mV at tt | comparator_offset |
-| V_ZERO (own rows) | 25 to 39.4 mV | 27.0 to 31.9 mV | cds |
+| V_ZERO (own rows) | 25 to 39.4 mV | 26.9 to 31.9 mV | cds |
 | Full-scale headroom below the top DAC level (own row) | 20 mV | 21.7 mV (ff_hot) | cds |
-| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.032 LSB (ss_cold) | cds |
+| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.042 LSB (ss_cold) | cds |
 | C_samp track settling across the VP swing (own row) | 150 uV | 59 uV (ss_cold) | cds_track |
 | Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | 0.20 LSB (ff_hot) | cds_droop |
 | Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | missed, 0.37 LSB (ff_hot) | cds_droop |
 | DAC share settling at V_L = 0.45 V (own row) | 146 uV | 2.0 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.002 uV | dac_timing |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 3.33% (ff_hot) in the 74 runs that finished; 6 stopped | ratio |
-| Trim codes spare at the nearer end | 4 | 7 (ff_hot), same runs | ratio |
-| Trim step | 0.15% of C_R | 0.132 to 0.135% | ratio |
-| Channel at trim code 32: four Inject levels, distance from the fitted line (reported) | 3 LSB | 3.1 LSB (ss_hot), 1.6 LSB (ff_hot), codes rising; tt and ss_cold stopped | channel |
-| One level above mid-scale in two frames (DR1, reported) | same code | same code at ss_cold and ss_hot; tt and ff_hot stopped | channel_repeat |
-| Gain-1 step at IN against the Inject line (reported) | 3 LSB | 0.81 LSB (ss_cold), 0.24 LSB (ss_hot) | channel_repeat |
-| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 12.7 LSB (tt), codes rising | channel_fast |
-| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | not measured: the deck stops at 17.9 us (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | not measured, same run | gain10 |
+| DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.002 uV (ss_hot) | dac_timing |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 3.33% (ff_hot), all 80 runs | ratio |
+| Trim codes spare at the nearer end | 4 | 7 (ff_hot) | ratio |
+| Channel at trim code 32: codes of four Inject levels rise (reported) | rising | rising at every corner | channel |
+| Channel at trim code 32: distance from the fitted line (reported) | 3 LSB | missed, 4.8 LSB (ss_cold), 3.2 LSB (ss_hot); 0.9 LSB at tt | channel |
+| One level above mid-scale in two frames (DR1, reported) | same code | same code at every corner | channel_repeat |
+| Gain-1 step at IN against the Inject line (reported) | 3 LSB | 0.86 LSB (tt) | channel_repeat |
+| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 12.4 LSB (tt), codes rising | channel_fast |
 
-One frame at tt (`make frame`, 0.33 V on Inject at gain 1, trim code 32) converted to code 632 on
-the schematic before the DAC's trim banks were tied (an earlier revision; not run again). The
-whole-channel decks, and 6 of the 80 ratio runs, stop with 'timestep too small' at a clock edge,
-where Newton iteration fails at every step size; the design notes record what was tried and what
-was found. The channel's own rows are therefore reported rows for now, and the gain-10 slope and
-the power are not measured.
+At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
+to codes 147, 388, 632 and 873, and 0.4 V on Inject to 750 in two consecutive frames. One frame at
+tt (`make frame`, 0.33 V on Inject) gave code 632 in a bench run before the C_samp short was moved;
+the whole run does not include that deck, because no row uses it.
 
 The rows not met, and the parts of the specification not built yet, are listed with their reasons
 in signoff/pending, which `make check` prints. The trim procedure, the real-number model, the
@@ -75,6 +72,10 @@ specification's linearity and monotonicity rows, which hold at the procedure's c
 The power figure adds the controller's budgeted 10 uW, because d_cosim draws no current and the
 flow that would report the controller's power is not built yet; IBIAS comes from its own bench
 supply, and the macro's share of it is v(IBIAS) x IBIAS.
+
+The whole-channel decks and the ratio deck carry two pacing sources at bench level, which place
+time-step breakpoints around every clock edge. Without them ngspice stopped with 'timestep too
+small' at a clock edge (design notes).
 
 ## Use
 
@@ -108,10 +109,9 @@ Icarus Verilog and ngspice come with the design machines, pytest and numpy from 
 
 ## Run time
 
-The last whole `make check` on a clean clone, with an empty HOME and shared/ beside it, took 53.6
-minutes of wall time on 8 cores (405 CPU-minutes), against the plan's budget of about 25 minutes.
-Single-thread CPU time per run in it: channel (45 us, four frames after 32 clocks of warm-up) 2057
-to 2115 s where it finished, channel_fast 2056 s, channel_repeat (35 us) 1575 to 1681 s where it
-finished, ratio about 30 to 60 s a sample, comparator_offset under a minute a sample. The channel
-costs about 46 s of CPU per simulated microsecond (about 450 PSP transistors). On a 2-core machine
-the same run would take over three hours.
+The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, took 83.8
+minutes of wall time on 8 cores (5028 s), against the plan's budget of about 25 minutes. ngspice's
+analysis time per run in it, with all cores busy: channel (45 us, four frames after 32 clocks of
+warm-up) 2724 to 3022 s, gain10 2817 s, channel_fast 2442 s, channel_repeat (35 us) 1679 to 2061 s,
+ratio 41 to 81 s a sample (comparator_offset's deck, which runs from a .control section, prints no
+analysis time). On a 2-core machine the same run would take several hours.
