@@ -138,7 +138,7 @@ Benches
   else, which place breakpoints 0.4 ns apart from 0.4 ns before to 2.4 ns after every crossing of
   the clock inverter. No step then spans an edge, and the quiet stretches keep the 1 ns step.
   The case kept for study is sample 10 of the ratio bench at tt: without the pacing it stops at
-  166.7 ns, 0.5 ns after the second rising crossing (166.25 ns), after 8 s; with it, the run ends
+  166.7 ns, 0.5 ns after the second rising crossing (166.25 ns), after 8 s of wall time in a direct ngspice run; with it, the run ends
   with a ratio error of 2.76%. With the pacing the ratio bench gave a value in all 80 of its runs
   at the four corners, and the frame deck converted 0.33 V on Inject to code 632 at tt, as before
   the stops appeared (`signoff sim` of each at each corner named).

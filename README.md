@@ -53,6 +53,7 @@ short from a falling-edge flip-flop). The worst corner is given.
 | DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.002 uV (ss_hot) | dac_timing |
 | Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 3.33% (ff_hot), all 80 runs | ratio |
 | Trim codes spare at the nearer end | 4 | 7 (ff_hot) | ratio |
+| Trim step, printed by the ratio bench (no row yet) | 0.15% of C_R | 0.132 to 0.135%, all 80 runs | ratio |
 | Channel at trim code 32: codes of four Inject levels rise (reported) | rising | rising at every corner | channel |
 | Channel at trim code 32: distance from the fitted line (reported) | 3 LSB | missed, 4.8 LSB (ss_cold), 3.2 LSB (ss_hot); 0.9 LSB at tt | channel |
 | One level above mid-scale in two frames (DR1, reported) | same code | same code at every corner | channel_repeat |
