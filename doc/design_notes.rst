@@ -124,24 +124,24 @@ Benches
   at tt the gain-10 deck stopped with 'timestep too small' during the warm-up. The channel decks set
   ngspice's rshunt to 1e12 (1 TOhm from every node to ground, under 1 pA at these levels), with which
   the operating point converges by gmin stepping.
-- The whole-channel decks stopped with 'timestep too small' part way through, about once in
-  5 to 30 us of simulated time, at any corner, and ngspice named no node or a quiet one (vref).
-  Every stop fell within a few ns of a clock edge. In scratch copies, more Newton iterations
-  (itl4), gmin, KLU, other largest steps, d_cosim's delay, sharper clock edges, a fixed negative
-  rail in place of the CDS pump and plain inverters in place of the DAC's boosters each moved the
-  stop without removing it; with the DAC's clock held low it went away. The cause is recorded in
-  the tool notes (Whole-channel transients): a step of 0.1 to 1 ns that spans the clock inverter's
-  switching puts the whole of the DAC's clocked logic into one Newton solve. PSP103 has no voltage
-  limiting, so the iterate can run off to 1e3 V or more, where the model returns NaN, and every
-  smaller retry starts from there until the step falls below the minimum. Each channel deck and the
-  ratio deck now carry two pacing sources, each into its own resistor and connected to nothing
-  else, which place breakpoints 0.4 ns apart from 0.4 ns before to 2.4 ns after every crossing of
-  the clock inverter. No step then spans an edge, and the quiet stretches keep the 1 ns step.
-  The case kept for study is sample 10 of the ratio bench at tt: without the pacing it stops at
-  166.7 ns, 0.5 ns after the second rising crossing (166.25 ns), after 8 s of wall time in a direct ngspice run; with it, the run ends
-  with a ratio error of 2.76%. With the pacing the ratio bench gave a value in all 80 of its runs
-  at the four corners, and the frame deck converted 0.33 V on Inject to code 632 at tt, as before
-  the stops appeared (`signoff sim` of each at each corner named).
+- The whole-channel decks stopped with 'timestep too small' part way through, about once in 5 to 30
+  us of simulated time, at any corner, and ngspice named no node or a quiet one (vref). Every stop
+  fell within a few ns of a clock edge. In scratch copies, more Newton iterations (itl4), gmin, KLU,
+  other largest steps, d_cosim's delay, sharper clock edges, a fixed negative rail in place of the
+  CDS pump and plain inverters in place of the DAC's boosters each moved the stop without removing
+  it; with the DAC's clock held low it went away. The cause is recorded in the tool notes (Whole-
+  channel transients): a step of 0.1 to 1 ns that spans the clock inverter's switching puts the
+  whole of the DAC's clocked logic into one Newton solve. PSP103 has no voltage limiting, so the
+  iterate can run off to 1e3 V or more, where the model returns NaN, and every smaller retry starts
+  from there until the step falls below the minimum. Each channel deck and the ratio deck now carry
+  two pacing sources, each into its own resistor and connected to nothing else, which place
+  breakpoints 0.4 ns apart from 0.4 ns before to 2.4 ns after every crossing of the clock inverter.
+  No step then spans an edge, and the quiet stretches keep the 1 ns step. The case kept for study is
+  sample 10 of the ratio bench at tt: without the pacing it stops at 166.7 ns, 0.5 ns after the
+  second rising crossing (166.25 ns), after 8 s of wall time in a direct ngspice run; with it, the
+  run ends with a ratio error of 2.76%. With the pacing the ratio bench gave a value in all 80 of
+  its runs at the four corners, and the frame deck converted 0.33 V on Inject to code 632 at tt, as
+  before the stops appeared (`signoff sim` of each at each corner named).
 - The whole channel is slow in ngspice: about 450 PSP transistors, and Newton iterations spend most
   of the time loading the device models. With the pacing, a 45 us deck of four frames took 2724 to
   3022 s of ngspice's analysis time in the last whole run, with all eight cores busy. The repeated
