@@ -2,7 +2,7 @@
 
 * Boosted gate for an NMOS switch: Abo-Gray style pump whose cap bottom follows VREF, so the gate sits at VDD + VREF
 .subckt dac_boost g on onb vref vdd vss
-XC1 ct cb cap_cmim w=5.8u l=5.8u                                                     $ 50 fF, ten times the gate load
+XC1 ct cb cap_cmim w=10u l=10u                                                       $ 150 fF; the drawn gate and top plate carry 33 to 37 fF of wiring
 XM1 ct g vdd ct sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ recharge top to VDD while off
 XM2 g onb ct ct sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u    $ top onto the gate while on
 XM3 cb g vref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bottom to VREF, self-boosted
@@ -57,10 +57,14 @@ Xshb share_onb share_on vdd vss sg13g2_inv_1
 * SWITCHES
 Xghi ghi hi_on hi_onb vref vdd vss dac_boost
 Xgsh gsh share_on share_onb vref vdd vss dac_boost
+* The ground switches of C_R and C_L are thick-oxide: an lv NMOS at Vgs = 0 leaks about 1 nA per um
+* at ff_hot, which moved C_L by 6 LSB over 10 clocks, and the hv device leaks about 100 times less.
+* The boosted switches stay lv: an hv VREF switch did not charge C_R once the drawn pump's wiring
+* took part of the boost, and the share switch is kept small for its charge.
 XMhi rtop ghi vref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ C_R to VREF within L, tau near 2 ns
-XMlo rtop lo_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ C_R to ground
+XMlo rtop lo_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ C_R to ground, same
 XMsh rtop gsh out vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ under 10 kOhm at 0.5 V; small for low injection
-XMcl out clear_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clears C_L in one low half
+XMcl out clear_on vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ clears C_L in one low half at ss_cold; no wider, for its charge
 
 * C_R AND C_L MAIN UNITS
 * U is 15.1 um square, about 344 fF, so the trim unit is 0.148 % of C_R
@@ -178,33 +182,33 @@ XCF30 rtop tf cap_cmim w=1.14u l=1.145u
 XCF31 rtop tf cap_cmim w=1.14u l=1.145u
 
 * An off bank's bottom plate is tied to C_L's top, so it holds no charge. Left floating, it drifted
-* with its switch's leakage (about 1 nA per um at ff_hot) and moved C_L from one frame to the next.
-* The ground switch is a stack of two, so that a tied bank leaks little from C_L; each keeps the
-* width of its bank, so every unit sees the same switch resistance.
+* with its switch's leakage and moved C_L from one frame to the next. The ground switches are
+* thick-oxide for low leakage, each as wide as its bank, so every unit sees the same switch
+* resistance. The ties must stay lv to conduct at 0.6 V on C_L at ss_cold; a tie that is off leaks
+* from C_L, so it is a stack of two.
 Xtrimb0 trimb0 trim0 vdd vss sg13g2_inv_1
 Xtrimb1 trimb1 trim1 vdd vss sg13g2_inv_1
 Xtrimb2 trimb2 trim2 vdd vss sg13g2_inv_1
 Xtrimb3 trimb3 trim3 vdd vss sg13g2_inv_1
 Xtrimb4 trimb4 trim4 vdd vss sg13g2_inv_1
 Xtrimb5 trimb5 trim5 vdd vss sg13g2_inv_1
-XMT0 tb0 trim0 ts0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ bank to ground while its bit is 1
-XMS0 ts0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked for low leakage when off
-XMU0 tb0 trimb0 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ tie to the top while its bit is 0; minimum, it carries only leakage
-XMT1 tb1 trim1 ts1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMS1 ts1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMU1 tb1 trimb1 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMT2 tb2 trim2 ts2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMS2 ts2 trim2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMU2 tb2 trimb2 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMT3 tb3 trim3 ts3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMS3 ts3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMU3 tb3 trimb3 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMT4 tb4 trim4 ts4 vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMS4 ts4 trim4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMU4 tb4 trimb4 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMT5 tb5 trim5 ts5 vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
-XMS5 ts5 trim5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
-XMU5 tb5 trimb5 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMTF tf vdd tfs vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ twin of bank 5, held on
-XMSF tfs vdd vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ the stack's twin
+XMT0 tb0 trim0 vss vss sg13_hv_nmos w=0.15u l=0.45u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ bank to ground while its bit is 1
+XMU0 tb0 trimb0 tu0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ tie to the top while its bit is 0; minimum, it carries only leakage
+XMV0 tu0 trimb0 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ the tie's stack
+XMT1 tb1 trim1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMU1 tb1 trimb1 tu1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMV1 tu1 trimb1 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMT2 tb2 trim2 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMU2 tb2 trimb2 tu2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMV2 tu2 trimb2 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMT3 tb3 trim3 vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMU3 tb3 trimb3 tu3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMV3 tu3 trimb3 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMT4 tb4 trim4 vss vss sg13_hv_nmos w=2.4u l=0.45u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMU4 tb4 trimb4 tu4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMV4 tu4 trimb4 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMT5 tb5 trim5 vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XMU5 tb5 trimb5 tu5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMV5 tu5 trimb5 out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMTF tf vdd vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ twin of bank 5, held on
 .ends dac

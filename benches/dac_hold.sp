@@ -1,0 +1,133 @@
+DAC hold: drift of C_L and C_R over 10 clocks with every switch off, at 0.05, 0.3 and 0.55 V
+.include ../circuits/dac.spice
+.include ../circuits/comparator.spice
+.include ../circuits/termination.spice
+
+.param tclk=156.25n
+.param lsb={vref/1024}
+.options method=gear reltol=1e-4
+
+* SUPPLIES, REFERENCE AND BIAS
+Vdd vdd 0 {vdd}
+Vref vref_src 0 {vref}
+Rref vref_src vref 200
+Cref vref 0 2p
+Ibias vdd ibias {ibias}
+Rbias vdd ibias 10meg
+Vterm term_src 0 0.5
+Rterm term_src term 10k
+Xterm term ibias nbias vdd 0 termination
+
+* CLOCK
+Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
+Xclk clk clk_src vdd 0 sg13g2_inv_1
+
+* PACING
+* Breakpoints around the instant where Xclk switches, as in the ratio bench
+Vpace_early pace_early 0 pulse(0 1 9.6n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_early pace_early 0 1k
+Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_late pace_late 0 1k
+
+* CONTROLS
+* Clock 0 clears C_L; six charges and shares, LSB first, build the level on both capacitors; from
+* the falling edge of clock 6 every switch is off for the 10 clocks measured
+Vclear clear_src 0 pwl(0 {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0)
+Vcharge charge_src 0 pwl(0 {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+Vshare share_src 0 pwl(0 {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+Xb1 clear clear_src vdd 0 sg13g2_buf_1
+Xb2 charge charge_src vdd 0 sg13g2_buf_1
+Xb3 share share_src vdd 0 sg13g2_buf_1
+Ven en 0 0
+Vtrim5 trim5 0 {vdd}
+Vtrim_lo trim_lo 0 0
+
+* BITS
+* 000101, 100000 and 111011 from the MSB give 0.078, 0.5 and 0.92 of VREF (0.047, 0.3 and 0.553 V)
+Vbit_low bit_low_src 0 pwl(0 {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0 {2*tclk+2n} 0 {2*tclk+2.1n} {vdd}
++ {3*tclk+2n} {vdd} {3*tclk+2.1n} 0)
+Vbit_mid bit_mid_src 0 pwl(0 0 {5*tclk+2n} 0 {5*tclk+2.1n} {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+Vbit_high bit_high_src 0 pwl(0 {vdd} {2*tclk+2n} {vdd} {2*tclk+2.1n} 0 {3*tclk+2n} 0 {3*tclk+2.1n} {vdd}
++ {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+Xb4 bit_low bit_low_src vdd 0 sg13g2_buf_1
+Xb5 bit_mid bit_mid_src vdd 0 sg13g2_buf_1
+Xb6 bit_high bit_high_src vdd 0 sg13g2_buf_1
+
+* THREE DACS, EACH LOADED BY A COMPARATOR
+Xlow vref out_low clk bit_low charge share clear en done_low vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
+Xmid vref out_mid clk bit_mid charge share clear en done_mid vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
+Xhigh vref out_high clk bit_high charge share clear en done_high vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
+Xcomp_low held out_low clk en decision_low done_low nbias vdd 0 comparator
+Xcomp_mid held out_mid clk en decision_mid done_mid nbias vdd 0 comparator
+Xcomp_high held out_high clk en decision_high done_high nbias vdd 0 comparator
+Vheld held 0 0.3
+Cwire_low out_low 0 4f
+Cwire_mid out_mid 0 4f
+Cwire_high out_high 0 4f
+
+* MEASURES
+.param thold={7*tclk}
+.param tend={17*tclk}
+.meas tran vl_low find v(out_low) at={thold}
+.meas tran vl_mid find v(out_mid) at={thold}
+.meas tran vl_high find v(out_high) at={thold}
+.meas tran vl_low_end find v(out_low) at={tend}
+.meas tran vl_mid_end find v(out_mid) at={tend}
+.meas tran vl_high_end find v(out_high) at={tend}
+.meas tran vr_low find v(xlow.rtop) at={thold}
+.meas tran vr_mid find v(xmid.rtop) at={thold}
+.meas tran vr_high find v(xhigh.rtop) at={thold}
+.meas tran vr_low_end find v(xlow.rtop) at={tend}
+.meas tran vr_mid_end find v(xmid.rtop) at={tend}
+.meas tran vr_high_end find v(xhigh.rtop) at={tend}
+.meas tran drift_l_low_lsb param='(vl_low_end-vl_low)/lsb'
+.meas tran drift_l_mid_lsb param='(vl_mid_end-vl_mid)/lsb'
+.meas tran drift_l_high_lsb param='(vl_high_end-vl_high)/lsb'
+.meas tran drift_r_low_lsb param='(vr_low_end-vr_low)/lsb'
+.meas tran drift_r_mid_lsb param='(vr_mid_end-vr_mid)/lsb'
+.meas tran drift_r_high_lsb param='(vr_high_end-vr_high)/lsb'
+.meas tran hold_drift_lsb param='max(max(max(abs(drift_l_low_lsb),abs(drift_l_mid_lsb)),abs(drift_l_high_lsb)),max(max(abs(drift_r_low_lsb),abs(drift_r_mid_lsb)),abs(drift_r_high_lsb)))'
+
+* LV OXIDE STRESS
+* Largest gate-to-source or gate-to-drain voltage of the share switch in each DAC and of every lv device
+* in the first DAC's two boosters, over the whole run
+.meas tran stress_0 max par('abs(v(xlow.gsh)-v(xlow.rtop))')
+.meas tran stress_1 max par('abs(v(xlow.gsh)-v(out_low))')
+.meas tran stress_2 max par('abs(v(xmid.gsh)-v(xmid.rtop))')
+.meas tran stress_3 max par('abs(v(xmid.gsh)-v(out_mid))')
+.meas tran stress_4 max par('abs(v(xhigh.gsh)-v(xhigh.rtop))')
+.meas tran stress_5 max par('abs(v(xhigh.gsh)-v(out_high))')
+.meas tran stress_6 max par('abs(v(xlow.ghi)-v(xlow.xghi.ct))')
+.meas tran stress_7 max par('abs(v(xlow.ghi)-v(vdd))')
+.meas tran stress_8 max par('abs(v(xlow.hi_onb)-v(xlow.ghi))')
+.meas tran stress_9 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.ct))')
+.meas tran stress_10 max par('abs(v(xlow.ghi)-v(xlow.xghi.cb))')
+.meas tran stress_11 max par('abs(v(xlow.ghi)-v(vref))')
+.meas tran stress_12 max par('abs(v(xlow.xghi.gl)-v(xlow.xghi.cb))')
+.meas tran stress_13 max par('abs(v(xlow.xghi.gl)-0)')
+.meas tran stress_14 max par('abs(v(xlow.ghi)-v(xlow.xghi.gl))')
+.meas tran stress_15 max par('abs(v(xlow.ghi)-0)')
+.meas tran stress_16 max par('abs(v(vdd)-v(xlow.ghi))')
+.meas tran stress_17 max par('abs(v(vdd)-v(xlow.xghi.gx))')
+.meas tran stress_18 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.gx))')
+.meas tran stress_19 max par('abs(v(xlow.hi_onb)-0)')
+.meas tran stress_20 max par('abs(v(xlow.gsh)-v(xlow.xgsh.ct))')
+.meas tran stress_21 max par('abs(v(xlow.gsh)-v(vdd))')
+.meas tran stress_22 max par('abs(v(xlow.share_onb)-v(xlow.gsh))')
+.meas tran stress_23 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.ct))')
+.meas tran stress_24 max par('abs(v(xlow.gsh)-v(xlow.xgsh.cb))')
+.meas tran stress_25 max par('abs(v(xlow.gsh)-v(vref))')
+.meas tran stress_26 max par('abs(v(xlow.xgsh.gl)-v(xlow.xgsh.cb))')
+.meas tran stress_27 max par('abs(v(xlow.xgsh.gl)-0)')
+.meas tran stress_28 max par('abs(v(xlow.gsh)-v(xlow.xgsh.gl))')
+.meas tran stress_29 max par('abs(v(xlow.gsh)-0)')
+.meas tran stress_30 max par('abs(v(vdd)-v(xlow.gsh))')
+.meas tran stress_31 max par('abs(v(vdd)-v(xlow.xgsh.gx))')
+.meas tran stress_32 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.gx))')
+.meas tran stress_33 max par('abs(v(xlow.share_onb)-0)')
+.meas tran lv_stress_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(stress_0,stress_1),stress_2),stress_3),stress_4),stress_5),stress_6),stress_7),stress_8),stress_9),stress_10),stress_11),stress_12),stress_13),stress_14),stress_15),stress_16),stress_17),stress_18),stress_19),stress_20),stress_21),stress_22),stress_23),stress_24),stress_25),stress_26),stress_27),stress_28),stress_29),stress_30),stress_31),stress_32),stress_33)'
+
+.save v(out_low) v(out_mid) v(out_high) v(xlow.rtop) v(xmid.rtop) v(xhigh.rtop)
+.save v(vdd) v(vref) v(xhigh.gsh) v(xlow.ghi) v(xlow.gsh) v(xlow.hi_onb) v(xlow.share_onb) v(xlow.xghi.cb) v(xlow.xghi.ct) v(xlow.xghi.gl) v(xlow.xghi.gx) v(xlow.xgsh.cb) v(xlow.xgsh.ct) v(xlow.xgsh.gl) v(xlow.xgsh.gx) v(xmid.gsh)
+.tran 1n {tend+10n}
+.end
