@@ -36,12 +36,18 @@ Vvp vpsrc 0 pwl(0 {vdark}
 + {3*tframe} {vbright} {3*tframe+20n} {vdark})
 Rvp vpsrc vp 3k
 
-* COMPARATOR INPUT STAND-IN
-* Source and drain sit mid-range, so the oxide sees about what a running input pair's would
-Vcm cmsrc 0 0.3
-Rcm cmsrc cm 1k
-XLN cm top cm 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLP cm top cm vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* COMPARATOR AND DAC LEVEL
+* C_L is cleared until the flip, then sits near the held level and steps 2 mV either side of it every
+* clock, so that the latch decides both ways
+.param lvl_zero=0.032
+.param lvl_full=0.572
+Vlvl lvlbase 0 pwl(0 0 {9*tclk} 0 {9*tclk+10n} {lvl_zero} {tframe} {lvl_zero} {tframe+10n} 0
++ {tframe+9*tclk} 0 {tframe+9*tclk+10n} {lvl_zero} {2*tframe} {lvl_zero} {2*tframe+10n} 0
++ {2*tframe+9*tclk} 0 {2*tframe+9*tclk+10n} {lvl_full} {3*tframe} {lvl_full} {3*tframe+10n} 0
++ {3*tframe+9*tclk} 0 {3*tframe+9*tclk+10n} {lvl_zero})
+Vdither lvlsrc lvlbase pulse(-2m 2m {tclk/4} 1n 1n {tclk-1n} {2*tclk})
+Rlvl lvlsrc lvl 1k
+.include cds_load.cir
 
 Xdut vp top vrst vref pre track bottom conv clk vddcds 0 cds
 
@@ -73,6 +79,7 @@ meas tran iladder avg i(Vref) from=$&tstart to=$&tstop
 meas tran isupply avg i(V2) from=$&tstart to=$&tstop
 let vzero_mv = 1000*top_dark
 let gain = (top_bright-top_dark)/(vp_bright-vp_dark)
+let gain_error_pct = 100*abs(gain-1)
 let headroom_mv = 599.4-(vzero_mv+gain*540)
 let ghost_lsb = abs(top_ghost-top_dark)/0.586e-3
 let vrst_mv = 1000*vrst_sample
@@ -80,6 +87,7 @@ let ladder_ua = -1e6*iladder
 let power_uw = -1e6*(iladder*v(vrefsrc)[0]+isupply*v(vddcds)[0])
 echo "vzero_mv = $&vzero_mv"
 echo "gain = $&gain"
+echo "gain_error_pct = $&gain_error_pct"
 echo "headroom_mv = $&headroom_mv"
 echo "ghost_lsb = $&ghost_lsb"
 echo "vrst_mv = $&vrst_mv"

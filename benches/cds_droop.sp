@@ -33,11 +33,17 @@ Vvp vpsrc 0 pwl(0 {vdark}
 + {2*tframe+5*tclk+10n} {vdark} {2*tframe+5*tclk+30n} {vbright})
 Rvp vpsrc vp 3k
 
-* COMPARATOR INPUT STAND-IN
-Vcm cmsrc 0 0.3
-Rcm cmsrc cm 1k
-XLN cm top cm 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLP cm top cm vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* COMPARATOR AND DAC LEVEL
+* C_L is cleared until the flip, then sits near the held level and steps 2 mV either side of it every
+* clock, so that the latch decides both ways
+.param lvl_zero=0.032
+.param lvl_full=0.572
+Vlvl lvlbase 0 pwl(0 0 {9*tclk} 0 {9*tclk+10n} {lvl_zero} {tframe} {lvl_zero} {tframe+10n} 0
++ {tframe+9*tclk} 0 {tframe+9*tclk+10n} {lvl_zero} {2*tframe} {lvl_zero} {2*tframe+10n} 0
++ {2*tframe+9*tclk} 0 {2*tframe+9*tclk+10n} {lvl_full})
+Vdither lvlsrc lvlbase pulse(-2m 2m {tclk/4} 1n 1n {tclk-1n} {2*tclk})
+Rlvl lvlsrc lvl 1k
+.include cds_load.cir
 
 Xdut vp top vrst vref pre track bottom conv clk vdd 0 cds
 

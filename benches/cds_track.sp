@@ -45,11 +45,12 @@ Vvp vpsrc 0 pwl(0 {vreset}
 + {8*tframe} 0.765 {8*tframe+20n} {vreset})
 Rvp vpsrc vp 3k
 
-* COMPARATOR INPUT STAND-IN
-Vcm cmsrc 0 0.3
-Rcm cmsrc cm 1k
-XLN cm top cm 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XLP cm top cm vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* COMPARATOR AND DAC LEVEL
+* C_L is cleared until the flip, then sits at mid-range and steps 2 mV either side every clock
+Vlvl lvlbase 0 pulse(0 0.3 {9*tclk} 10n 10n {tframe-9*tclk-20n} {tframe})
+Vdither lvlsrc lvlbase pulse(-2m 2m {tclk/4} 1n 1n {tclk-1n} {2*tclk})
+Rlvl lvlsrc lvl 1k
+.include cds_load.cir
 
 Xdut vp top vrst vref pre track bottom conv clk vdd 0 cds
 

@@ -15,9 +15,13 @@ XN4 stack2 out vneg vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=
 * While on is high the gate rides at in plus about vdd, so the switch takes the same channel
 * charge anywhere in the VP swing. While off it sits at vneg, reached through a cascode that
 * keeps the pull-down within vdd of its source.
-.subckt cds_bootstrap in gate on off off_low vneg vdd vss
+.subckt cds_bootstrap in gate on off_low vneg vdd vss
 XCB boost base cap_cmim w=6.3u l=6.3u                                                                ; 60 fF, 20 times the gate load
-XBASE base off vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         ; recharge, few ns
+* The capacitor is grounded only once the gate is down. While the gate is still high, XIN ties the
+* base to in, and grounding it then would pull in (and the switched plate) toward ground.
+XSENSE gate vdd gate_low vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  ; follows the gate below vdd
+Xdown ground_base on gate_low vdd vss sg13g2_nor2_1
+XBASE base ground_base vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  ; recharge, few ns
 XCHARGE boost gate vdd boost sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; recharge; well on boost, which rises above vdd
 XPASS boost control gate boost sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; lifts the gate within a few ns
 XCTLP control on vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      ; minimum, drives one gate
@@ -44,7 +48,7 @@ XCD vrst vss cap_cmim w=8.2u l=8.2u     ; 0.1 pF, small so the tap recovers from
 * SAMPLING CAPACITORS
 XCP pre_top joined cap_cmim w=23.1u l=23.1u   ; C_pre, 0.8 pF for the kT/C budget
 XCS top joined cap_cmim w=23.1u l=23.1u       ; C_samp, same
-XCT top vss cap_cmim w=5.4u l=5.4u            ; C_T, 45 fF with the junctions and comparator sets V_ZERO near 30 mV
+XCT top vss cap_cmim w=4u l=4u             ; C_T, 25 fF, which with the comparator input sets V_ZERO near 32 mV
 
 * PHASES
 * Each switch that could short vp, vss or vrst, or discharge a held plate, waits for the delayed
@@ -84,7 +88,7 @@ Xtrackb track_b track_on vdd vss sg13g2_inv_1
 Xbottomshift bottom_on bottom_b bottom_gate bottom_off vneg vdd vss cds_level_shift
 Xdischargeshift discharge_on discharge_b discharge_gate discharge_off vneg vdd vss cds_level_shift
 Xcomplementshift complement_on complement_b complement_level complement_off vneg vdd vss cds_level_shift
-Xcomplementboot track_out complement_gate complement_on complement_b complement_off vneg vdd vss cds_bootstrap
+Xcomplementboot track_out complement_gate complement_on complement_off vneg vdd vss cds_bootstrap
 Xbottomlate bottom_late bottom_gate vdd vss sg13g2_dlygate4sd1_1
 Xdischargelate discharge_late discharge_gate vdd vss sg13g2_dlygate4sd1_1
 Xcomplementlate complement_late complement_level vdd vss sg13g2_dlygate4sd1_1
