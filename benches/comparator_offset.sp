@@ -27,6 +27,15 @@ Xclk clk clkp aux 0 sg13g2_inv_1
 Ven enp 0 pwl(0 0 15n 0 16n {vdd})
 Xen en enp aux 0 sg13g2_buf_1
 
+* PACING
+* Breakpoints 0.4 ns apart from 0.8 ns before to 2 ns after the middle of each clock edge,
+* where the clock inverter switches, so that no step spans the switching of the clocked gates.
+* Without them a few samples stopped with 'timestep too small' at a clock edge.
+Vpace_early pace_early 0 pulse(0 1 77.325n 0.4n 0.4n 0.4n 78.125n)
+Rpace_early pace_early 0 1k
+Vpace_late pace_late 0 pulse(0 1 78.925n 0.4n 0.4n 0.4n 78.125n)
+Rpace_late pace_late 0 1k
+
 * INPUTS
 * Each level holds inp 12 mV below inn for two clocks, then ramps it 1 mV a clock
 Vinp psrc 0 pwl(0 {0.05-span} 468.75n {0.05-span} 4218.75n {0.05+span} 4375n {0.05+span}
@@ -60,6 +69,8 @@ let complete = time[length(time) - 1] gt 12.81e-6
 * the stale 1 voided the level.
 compose start values 1 29 56
 let bits = vector(26)
+let found = vector(3)
+let offsets = vector(3)
 let level = 0
 while level lt 3
 
@@ -95,6 +106,8 @@ while level lt 3
     meas tran p0 find v(inp) at=$&t0
     meas tran n0 find v(inn) at=$&t0
     let offset = 500*(p1 - n1 + p0 - n0)
+    let found[level] = 1
+    let offsets[level] = offset
     if level eq 0
       echo "offset_005_mv = $&offset"
     end
@@ -106,6 +119,12 @@ while level lt 3
     end
   end
   let level = level + 1
+end
+
+* COMMON-MODE SHIFT
+if found[0] and found[2]
+  let shift = offsets[2] - offsets[0]
+  echo "offset_shift_mv = $&shift"
 end
 .endc
 .end
