@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := rtl/pulskip_ctrl.sv rtl/pulskip_ctrl_cosim.sv
 CONTROLLER := $(BUILD)/rtl/pulskip_ctrl.vvp
 
-.PHONY: all rtl test signoff frame bench clean
+.PHONY: all rtl layout test signoff frame bench clean
 
 all: rtl
 
@@ -16,11 +16,24 @@ $(CONTROLLER): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s pulskip_ctrl_cosim $(RTL)
 
+# Drawn core: the kit's Magic generators placed by layout/sar_core.tcl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout/sar_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sar_core.tcl layout/dac_devices.tcl layout/comparator_devices.tcl
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sar_core.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/pulskip.toml
+	signoff run signoff/sar_core.toml
 
 # One frame at the typical corner; prints the code
 frame: rtl
@@ -34,11 +47,12 @@ bench: rtl
 clean:
 	rm -rf $(BUILD)
 
-# The project's test command: measurement tests, then the whole sign-off, then the open items
+# The project's test command: measurement tests, then the whole sign-off of each configuration, then the open items
 .PHONY: check pending
-check: rtl
+check: rtl layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run signoff/pulskip.toml
+	signoff run signoff/sar_core.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:

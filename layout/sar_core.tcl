@@ -1,0 +1,709 @@
+set here [file dirname [file normalize [info script]]]
+set pdk $env(PDK_ROOT)/ihp-sg13g2
+source $here/dac_devices.tcl
+source $here/comparator_devices.tcl
+
+drc off
+snap internal
+gds readonly true
+gds rescale false
+gds read $pdk/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load sar_core
+box values 0 0 0 0
+
+# GEOMETRY HELPERS
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+set dry 0
+proc rect {layer x1 y1 x2 y2} {
+    global dry
+    if {$dry} return
+    box values [g $x1] [g $y1] [g $x2] [g $y2]
+    paint $layer
+}
+
+# One 0.19 um cut, with end caps on the long side
+proc via {layer x y {w 0.2} {h 0.3}} {
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+
+# Metal1 up to metal3, with a metal2 pad of legal area
+proc stack {x y w h} {
+    via via1 $x $y $w $h
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.38}] [expr {$x + 0.1}] [expr {$y + 0.38}]
+    via via2 $x $y
+}
+
+# Every pin is a metal3 column that runs to its net's track. A bank's riser climbs to its
+# tracks in the trim array instead.
+set pins {}
+set risers {}
+set links {}
+proc pin {net x y dir} {
+    global pins
+    lappend pins [list $net $x $y $dir]
+}
+
+# Columns taken by pins that fall from the arrays; no pin from below may share them
+set taken {}
+proc columns_free {xs} {
+    global taken
+    foreach x $xs {
+        foreach t $taken { if {abs($x - $t) < 0.55} { return 0 } }
+    }
+    return 1
+}
+
+proc label_mag {file} {
+    set labels {}
+    set f [open $file]
+    while {[gets $f line] >= 0} {
+        if {[lindex $line 0] eq "rlabel"} {
+            dict set labels [lindex $line 7] [list [expr {[lindex $line 2] * 0.005}] [expr {[lindex $line 3] * 0.005}]]
+        }
+    }
+    close $f
+    return $labels
+}
+
+# MOS ROW
+# Devices stand on a common base line. Drain and source drop on metal1 to pads under the
+# device, and the gate climbs to a jog line above the row and steps left to a column of its own.
+# The generator's own drain and source vias are left out: on narrow devices they sit too close
+# to the gate's.
+proc mos_row {devices x0 base jog {dir up}} {
+    global risers links
+    set placed {}
+    set last_column [expr {$x0 - 1.0}]
+    set last_right [expr {$x0 - 1.0}]
+    foreach dev $devices {
+        lassign $dev name type w l d gate s b
+        box values -500 [g $base] -500 [g $base]
+        # On narrow thick-oxide devices the drain and source metal reaches up to the gate
+        # contact's, so the contact is set further from the gate.
+        set extra {}
+        if {$type eq "hv_nmos" && $w < 0.5} { set extra {gate_to_polycont 0.45} }
+        magic::gencell sg13g2::sg13_$type $name w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 {*}$extra
+        select cell $name
+        set def [instance list celldef]
+        writeall force $def
+        set labels [label_mag $def.mag]
+        lassign [box values] bx1 by1 bx2 by2
+        set half [expr {($bx2 - $bx1) / 2}]
+        set cx [expr {($bx1 + $bx2) / 2}]
+        set cy [expr {($by1 + $by2) / 2}]
+        set dx [expr {abs([lindex [dict get $labels D] 0])}]
+        set dy [lindex [dict get $labels D] 1]
+        set gy [lindex [dict get $labels G] 1]
+        set want [expr {max($last_right + 0.4 + $half, $last_column + 1.0 + $dx)}]
+        set want [g $want]
+        # Under the trim array the gate falls right of the source, away from the bank's riser
+        if {$dir eq "up"} { set side -1 } else { set side 1 }
+        while {![columns_free [list [expr {$want + $side * ($dx + 0.5)}] [expr {$want - $dx}] [expr {$want + $dx}]]]} {
+            set want [expr {$want + 0.1}]
+        }
+        set shift [expr {$want - $cx}]
+        if {$shift >= 0} { move e ${shift}um } else { move w [expr {-$shift}]um }
+        set cx $want
+        set xd [expr {$cx - $dx}]
+        set xs [expr {$cx + $dx}]
+        if {$dir eq "up"} { set xg [expr {$xd - 0.5}] } else { set xg [expr {$xs + 0.5}] }
+        set yd [expr {$cy + $dy}]
+        set pad [expr {$base - 0.5}]
+        foreach {xt net} [list $xd $d $xs $s] {
+            rect metal1 [expr {$xt - 0.12}] [expr {$pad - 0.15}] [expr {$xt + 0.12}] $yd
+            via via1 $xt $pad 0.24 0.3
+            rect metal2 [expr {$xt - 0.12}] [expr {$pad - 0.35}] [expr {$xt + 0.12}] [expr {$pad + 0.35}]
+            if {$dir ne "up" && [string match tu* $net]} {
+                lappend links [list $net $xt $pad]
+                continue
+            }
+            via via2 $xt $pad
+            if {$dir eq "up"} {
+                pin $net $xt [expr {$pad - 0.15}] up
+            } elseif {[string match tb* $net]} {
+                lappend risers [list $net $xt [expr {$pad - 0.15}]]
+            } else {
+                pin $net $xt [expr {$pad + 0.15}] down
+            }
+        }
+        rect metal2 [expr {$cx - 0.1}] [expr {$cy + $gy}] [expr {$cx + 0.1}] [expr {$jog + 0.15}]
+        rect metal2 [expr {min($xg, $cx) - 0.1}] [expr {$jog - 0.15}] [expr {max($xg, $cx) + 0.1}] [expr {$jog + 0.15}]
+        via via2 $xg $jog
+        if {$dir eq "up"} {
+            pin $gate $xg [expr {$jog - 0.15}] up
+        } else {
+            pin $gate $xg [expr {$jog + 0.15}] down
+        }
+        set last_column [expr {max($xs, $xg)}]
+        set last_right [expr {$cx + $half}]
+        lappend placed [list $name $cx $by1 $by2 $b]
+    }
+    return [list $last_right $placed]
+}
+
+# Substrate or well tie under a group
+proc tie_strip {kind net x1 x2 base {dir up}} {
+    set xp [expr {$x1 + 0.4}]
+    while {![columns_free [list $xp]]} { set xp [expr {$xp - 0.1}] }
+    set x1 [expr {min($x1, $xp - 0.4)}]
+    set y1 [expr {$base - 1.45}]
+    set y2 [expr {$base - 0.95}]
+    if {$kind eq "p"} {
+        rect psubdiff $x1 $y1 $x2 $y2
+        rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    } else {
+        rect nsubdiff $x1 $y1 $x2 $y2
+        rect nsc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    set ym [expr {($y1 + $y2) / 2}]
+    stack $xp $ym 0.3 0.22
+    if {$dir eq "up"} {
+        pin $net $xp [expr {$ym - 0.15}] up
+    } else {
+        pin $net $xp [expr {$ym + 0.15}] down
+    }
+    return $x1
+}
+
+# STANDARD CELLS
+# Access points on each pin, relative to the cell origin, chosen inside the pin's Metal1
+array set access {
+    inv_1 {A {0.47 1.685} Y {0.97 2.5}}
+    and4_1 {A {0.9 1.72} B {1.42 1.72} C {1.92 1.72} D {2.49 1.72} X {3.445 2.6}}
+    and3_1 {A {0.6 0.63} B {1.32 1.69} C {1.91 1.67} X {2.92 2.7}}
+    nand2b_1 {A_N {0.4 1.68} B {1.02 1.68} Y {1.95 0.96}}
+    nand2_1 {B {0.475 1.685} A {1.435 1.685} Y {0.96 2.5}}
+    dlygate4sd1_1 {A {0.5 1.68} X {3.557 2.7}}
+}
+array set cell_width {inv_1 1.44 and4_1 3.84 and3_1 3.36 nand2b_1 2.4 nand2_1 1.92 dlygate4sd1_1 3.84}
+
+proc cell_row {cells x0 base} {
+    global access cell_width
+    while {1} {
+        set xs [list [expr {$x0 - 1.3}] [expr {$x0 - 0.7}]]
+        set x $x0
+        foreach cell $cells {
+            lassign $cell name type nets
+            foreach {p net} $nets { lappend xs [expr {$x + [lindex [dict get $access($type) $p] 0]}] }
+            set x [expr {$x + $cell_width($type)}]
+        }
+        if {[columns_free $xs]} break
+        set x0 [expr {$x0 + 0.5}]
+    }
+    # rail taps left of the row
+    rect metal1 [expr {$x0 - 1.6}] [expr {$base - 0.22}] $x0 [expr {$base + 0.22}]
+    rect metal1 [expr {$x0 - 1.6}] [expr {$base + 3.56}] $x0 [expr {$base + 4.0}]
+    stack [expr {$x0 - 1.3}] $base 0.3 0.22
+    pin vss [expr {$x0 - 1.3}] [expr {$base - 0.15}] up
+    stack [expr {$x0 - 0.7}] [expr {$base + 3.78}] 0.3 0.22
+    pin vdd [expr {$x0 - 0.7}] [expr {$base + 3.63}] up
+    set x $x0
+    foreach cell $cells {
+        lassign $cell name type nets
+        box values [g $x] [g $base] [g $x] [g $base]
+        getcell sg13g2_$type child 0 0
+        identify $name
+        foreach {p net} $nets {
+            lassign [dict get $access($type) $p] px py
+            set xp [expr {$x + $px}]
+            set yp [expr {$base + $py}]
+            stack $xp $yp 0.22 0.3
+            pin $net $xp [expr {$yp - 0.15}] up
+        }
+        set x [expr {$x + $cell_width($type)}]
+    }
+    return $x
+}
+
+# CHANNEL
+# Metal4 tracks, shared by nets whose spans do not overlap. The nets of the capacitor arrays
+# get tracks of their own, two apart, next to the arrays. Pins rise on metal3 from below or
+# fall from above.
+proc assign_tracks {y0 critical} {
+    global pins
+    set span {}
+    foreach p $pins {
+        lassign $p net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+    }
+    set order {}
+    dict for {net ab} $span { if {$net ni $critical} { lappend order [list $net {*}$ab] } }
+    set order [lsort -real -index 1 $order]
+    set ends {}
+    set tracks {}
+    foreach item $order {
+        lassign $item net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $a - 1.2} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        dict set tracks $net [expr {$y0 + 0.6 * $k}]
+    }
+    set y [expr {$y0 + 0.6 * [llength $ends] + 0.6}]
+    foreach net $critical {
+        if {![dict exists $span $net]} continue
+        dict set tracks $net $y
+        set y [expr {$y + 1.8}]
+    }
+    return [list $tracks [expr {$y - 1.2}]]
+}
+
+proc channel {tracks} {
+    global pins
+    dict for {n ty} $tracks {
+        set xs {}
+        foreach p $pins {
+            lassign $p net x y dir
+            if {$net ne $n} continue
+            lappend xs $x
+            if {$dir eq "up"} {
+                rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+            } else {
+                rect metal3 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y
+            }
+            via via3 $x $ty
+        }
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
+        rect metal4 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+    }
+}
+
+# CAPACITOR ARRAYS
+proc cap_unit {name x y size} {
+    global dry
+    if {$dry} return
+    # x y is the center; the cell is 1.2 um wider than the MIM on metal5
+    set half [expr {($size + 1.2) / 2}]
+    box values [g [expr {$x - $half}]] [g [expr {$y - $half}]] [g [expr {$x - $half}]] [g [expr {$y - $half}]]
+    if {$size < 2} {
+        global small_fixed
+        magic::gencell sg13g2::cap_cmim $name w $size l 1.145 wmin $size lmin $size
+        # The generator's top contact is too small for a via at this size: cover the whole
+        # MIM with it, which leaves the kit's minimum enclosure of 0.36 um around one cut.
+        select cell $name
+        set def [instance list celldef]
+        if {![info exists small_fixed]} {
+            set small_fixed 1
+            load $def
+            box values -0.57 -0.575 0.57 0.575
+            paint mimcc
+            load sar_core
+        }
+    } else {
+        magic::gencell sg13g2::cap_cmim $name w $size l $size
+    }
+}
+
+# Stack from TopMetal2 down to a metal3 column that falls to the channel
+proc top_stack {net x y} {
+    rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via via6 $x $y 1.9 1.9
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    via via5 $x $y 0.62 0.62
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    via via4 $x $y 0.3 0.3
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via3 $x $y 0.3 0.3
+    pin $net $x [expr {$y + 0.15}] down
+}
+
+# Pump capacitor: top plate and bottom plate each fall to the channel
+set pump_size 10.0  ;# about 150 fF
+proc pump_cap {name x y top bottom} {
+    global pump_size
+    set half [expr {($pump_size + 1.2) / 2}]
+    cap_unit $name $x $y $pump_size
+    set yb [expr {$y - $half}]
+    rect metal5 [expr {$x - 0.15}] [expr {$yb - 1.5}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
+    via via4 $x [expr {$yb - 1.35}] 0.3 0.3
+    rect metal4 [expr {$x - 0.25}] [expr {$yb - 1.6}] [expr {$x + 0.25}] [expr {$yb - 1.1}]
+    via via3 $x [expr {$yb - 1.35}] 0.3 0.3
+    pin $bottom $x [expr {$yb - 1.2}] down
+    set xt [expr {$x + $half + 1.5}]
+    rect metal6 [expr {$x + $half - 1.0}] [expr {$y - 1.0}] [expr {$xt + 1.0}] [expr {$y + 1.0}]
+    via via5 $xt $y 0.62 0.62
+    rect metal5 [expr {$xt - 0.5}] [expr {$y - 0.5}] [expr {$xt + 0.5}] [expr {$y + 0.5}]
+    via via4 $xt $y 0.3 0.3
+    rect metal4 [expr {$xt - 0.25}] [expr {$y - 0.25}] [expr {$xt + 0.25}] [expr {$y + 0.25}]
+    via via3 $xt $y 0.3 0.3
+    pin $top $xt [expr {$y + 0.15}] down
+}
+
+set balance_w 29.0  ;# wider needs slits
+set balance_h 19.0
+
+# C_R (a) and C_L (b) units, ABBA over BAAB, inside a ring of dummies tied to ground. A
+# grounded TopMetal1 strip stands between units side by side, and the TopMetal2 lines run in
+# the gaps between rows, so that C_R's top meets C_L's top only across ground. Each unit
+# reaches its line through one stub of the same length.
+proc main_array {x0 y0} {
+    set px 20.52
+    set py 21.6
+    set unit 15.1
+    set pattern {{a b b a} {b a a b}}
+    set top [expr {$unit / 2 + 0.25}]
+    set reach [expr {$py / 2}]
+    rect metal5 [expr {$x0 - 1.0}] [expr {$y0 - 1.0}] [expr {$x0 + 6 * $px + 1.0}] [expr {$y0 + 4 * $py + 1.0}]
+    set a_last 0
+    set b_last 0
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 6} {incr c} {
+            set xc [expr {$x0 + $px * ($c + 0.5)}]
+            set yc [expr {$y0 + $py * ($r + 0.5)}]
+            cap_unit main_${r}_$c $xc $yc $unit
+            if {$r == 0 || $r == 3 || $c == 0 || $c == 5} continue
+            set kind [lindex $pattern [expr {$r - 1}] [expr {$c - 1}]]
+            # row 1 C_R down, row 2 C_R up, C_L towards the middle gap
+            if {($kind eq "a") == ($r == 1)} { set dir -1 } else { set dir 1 }
+            set yl [expr {$yc + $dir * $reach}]
+            rect metal7 [expr {$xc - 1.0}] [expr {min($yc, $yl) - 1.0}] [expr {$xc + 1.0}] [expr {max($yc, $yl) + 1.0}]
+            via via6 $xc $yc 1.9 1.9
+            if {$kind eq "a"} { set a_last [expr {max($a_last, $xc)}] } else { set b_last [expr {max($b_last, $xc)}] }
+            if {$c < 5} {
+                set xs [expr {$xc + $px / 2}]
+                rect metal6 [expr {$xs - 0.82}] [expr {$yc - $top}] [expr {$xs + 0.82}] [expr {$yc + $top}]
+                via via5 $xs $yc 0.62 0.62
+            }
+        }
+    }
+
+    # dummy ring on one TopMetal1 piece, dropped to the ground plane in the gaps
+    set ring {}
+    foreach c {0 1 2 3 4 5} { lappend ring [list 0 $c] }
+    foreach r {1 2 3} { lappend ring [list $r 5] }
+    foreach c {4 3 2 1 0} { lappend ring [list 3 $c] }
+    foreach r {2 1} { lappend ring [list $r 0] }
+    lappend ring [list 0 0]
+    for {set i 0} {$i < [llength $ring] - 1} {incr i} {
+        lassign [lindex $ring $i] r1 c1
+        lassign [lindex $ring [expr {$i + 1}]] r2 c2
+        set x1 [expr {$x0 + $px * (min($c1, $c2) + 0.5)}]
+        set x2 [expr {$x0 + $px * (max($c1, $c2) + 0.5)}]
+        set y1 [expr {$y0 + $py * (min($r1, $r2) + 0.5)}]
+        set y2 [expr {$y0 + $py * (max($r1, $r2) + 0.5)}]
+        rect metal6 [expr {$x1 - $top}] [expr {$y1 - $top}] [expr {$x2 + $top}] [expr {$y2 + $top}]
+        via via5 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] 0.62 0.62
+    }
+
+    # TopMetal2 lines in the row gaps: C_R below row 1 and above row 2, C_L between them.
+    # Each line ends left of the array in its own stack, so none crosses another.
+    set y01 [expr {$y0 + $py}]
+    set y12 [expr {$y0 + $py * 2}]
+    set y23 [expr {$y0 + $py * 3}]
+    set x01 [expr {$x0 - 3.5}]
+    set x23 [expr {$x0 - 7.0}]
+    set x12 [expr {$x0 - 10.5}]
+    rect metal7 [expr {$x01 - 1.0}] [expr {$y01 - 1.0}] [expr {$a_last + 1.0}] [expr {$y01 + 1.0}]
+    rect metal7 [expr {$x23 - 1.0}] [expr {$y23 - 1.0}] [expr {$a_last + 1.0}] [expr {$y23 + 1.0}]
+    rect metal7 [expr {$x12 - 1.0}] [expr {$y12 - 1.0}] [expr {$b_last + 1.0}] [expr {$y12 + 1.0}]
+    top_stack rtop $x01 $y01
+
+    # Metal4 plate on C_R's top under the ground plane. It stands for the wiring that C_L's top
+    # carries to the comparator and to the trim banks that are off. Being wiring, it moves with
+    # that wiring over process, where a dummy MIM unit would move with the MIM.
+    global balance_w balance_h
+    set xb [expr {$x0 + 2.0}]
+    rect metal4 [expr {$x01 - 0.25}] [expr {$y01 - 0.25}] [expr {$xb + 0.25}] [expr {$y01 + 0.25}]
+    rect metal4 $xb [expr {$y01 - $balance_h / 2}] [expr {$xb + $balance_w}] [expr {$y01 + $balance_h / 2}]
+    top_stack rtop $x23 $y23
+    top_stack lvl $x12 $y12
+
+    # ground plane to the channel
+    set xv [expr {$x0 + 1.0}]
+    set yv [expr {$y0 - 0.4}]
+    via via4 $xv $yv 0.3 0.3
+    rect metal4 [expr {$xv - 0.25}] [expr {$yv - 0.25}] [expr {$xv + 0.25}] [expr {$yv + 0.25}]
+    via via3 $xv $yv 0.3 0.3
+    pin vss $xv [expr {$yv + 0.15}] down
+    return [expr {$x0 + 6 * $px + 6.0}]
+}
+
+# Trim units and C_R's fixed twins in rows of one top net each, a bank to a row where it fills
+# one. Every bottom plate drops on a metal5 tab to a metal4 track in the gap under its row. A
+# bank's track ends at the risers from its own switches below; the top nets and the twins' net
+# fall to the channel on spines right of the array. The end units of a row are dummies shorted
+# to the row's top net through TopVia1; the one next to the spines also carries that net to its
+# track. Bank 5 rows stand either side of bank 4, the twins' rows outside them, and the small
+# banks fill the bottom row from the spines outward, so that each bank's wiring stays about as
+# long as its units need.
+proc trim_array {x0 y0} {
+    set xp 2.94
+    set yp 8.0
+    set small {tb0 lvl tb1 tb1 tb2 tb2 tb2 tb2 tb3 tb3 tb3 tb3 tb3 tb3 tb3 tb3}
+    set rows [list {vss {}} [list lvl $small] {rtop tf} {lvl tb5} {lvl tb4} {lvl tb5} {rtop tf} {vss {}}]
+    global risers bank_tracks
+    set bank_tracks {}
+    set spines {lvl vss rtop tf}
+    set spine_x {}
+    set i 0
+    foreach n $spines {
+        dict set spine_x $n [expr {$x0 + 18 * $xp + 3.0 + 1.5 * $i}]
+        incr i
+    }
+    set spine_top {}
+    for {set r 0} {$r < 8} {incr r} {
+        lassign [lindex $rows $r] top units
+        set yc [expr {$y0 + $yp * ($r + 0.5)}]
+        set bottoms {}
+        for {set c 0} {$c < 16} {incr c} {
+            if {[llength $units] == 1} {
+                lappend bottoms $units
+            } elseif {[llength $units] == 0} {
+                lappend bottoms $top
+            } else {
+                lappend bottoms [lindex $units $c]
+            }
+        }
+        # tracks nearest the plates for the banks with the most units
+        set tracks {}
+        foreach n [lsort -unique $bottoms] {
+            if {$n ne $top} { lappend tracks [list $n [llength [lsearch -all $bottoms $n]]] }
+        }
+        set tracks [lsort -integer -decreasing -index 1 $tracks]
+        set tracks [concat [lmap item $tracks {lindex $item 0}] $top]
+        set ty {}
+        set k 0
+        foreach n $tracks {
+            dict set ty $n [expr {$yc - 1.6 - 0.8 * $k}]
+            incr k
+        }
+        set reach {}
+        set reach_right {}
+        for {set c 0} {$c < 18} {incr c} {
+            set xc [expr {$x0 + $xp * (17 - $c + 0.5)}]
+            cap_unit trim_${r}_$c $xc $yc 1.14
+            if {$c == 17 && $top ne "vss"} continue
+            if {$c == 0 || $c == 17} {
+                set bottom $top
+            } else {
+                set bottom [lindex $bottoms [expr {$c - 1}]]
+            }
+            set yt [dict get $ty $bottom]
+            rect metal5 [expr {$xc - 0.15}] [expr {$yt - 0.15}] [expr {$xc + 0.15}] [expr {$yc - 1.0}]
+            via via4 $xc $yt 0.3 0.3
+            dict set reach $bottom $xc
+            if {![dict exists $reach_right $bottom]} { dict set reach_right $bottom $xc }
+        }
+        set x_first [expr {$x0 + $xp * 0.5}]
+        set x_last [expr {$x0 + $xp * 17.5}]
+        rect metal6 [expr {$x_first - 0.85}] [expr {$yc - 0.85}] [expr {$x_last + 0.85}] [expr {$yc + 0.85}]
+        rect metal6 [expr {$x_first - 2.97}] [expr {$yc - 0.85}] $x_first [expr {$yc + 0.85}]
+        rect metal5 [expr {$x_first - 2.97}] [expr {$yc - 1.175}] [expr {$x_first - 1.0}] [expr {$yc + 1.175}]
+        via via5 [expr {$x_first - 2.07}] $yc 0.62 0.62
+        rect metal6 $x_last [expr {$yc - 0.85}] [expr {$x_last + 2.97}] [expr {$yc + 0.85}]
+        rect metal5 [expr {$x_last + 1.0}] [expr {$yc - 1.175}] [expr {$x_last + 2.97}] [expr {$yc + 1.175}]
+        via via5 [expr {$x_last + 2.07}] $yc 0.62 0.62
+        foreach n $tracks {
+            if {![dict exists $reach $n]} continue
+            set y [dict get $ty $n]
+            if {![dict exists $spine_x $n]} {
+                # a bank's track runs from its units to its own switches' risers below
+                set xl [dict get $reach $n]
+                set xr [dict get $reach_right $n]
+                foreach riser $risers {
+                    lassign $riser net xu
+                    if {$net ne $n} continue
+                    set xl [expr {min($xl, $xu)}]
+                    set xr [expr {max($xr, $xu)}]
+                }
+                rect metal4 [expr {$xl - 0.15}] [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
+                dict lappend bank_tracks $n $y
+                continue
+            }
+            set xs [dict get $spine_x $n]
+            rect metal4 [expr {[dict get $reach $n] - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+            via via3 $xs $y 0.3 0.3
+            if {![dict exists $spine_top $n] || [dict get $spine_top $n] < $y} { dict set spine_top $n $y }
+        }
+    }
+    foreach n $spines {
+        if {![dict exists $spine_top $n]} continue
+        pin $n [dict get $spine_x $n] [expr {[dict get $spine_top $n] + 0.15}] down
+    }
+    return [expr {$x0 + $xp * 18 + 2.0}]
+}
+
+# FLOORPLAN
+# Along the base row from the left: the pumps with the switches they drive, the trim inverters
+# with C_L's clear switch and the twins' switch, the comparator under the main array, then the
+# retiming logic. The trim banks' ground switches and ties stand in a row of their own under the
+# trim array.
+set base 0.0
+set jog 6.0
+set trim_x 4.0
+set pump_x [list ghi [expr {$trim_x - 36.0}] gsh [expr {$trim_x - 18.0}]]
+set main_x [expr {$trim_x + 18 * 2.94 + 30.0}]
+
+proc arrays {y} {
+    global trim_x main_x pump_x pump_size
+    trim_array $trim_x $y
+    main_array $main_x [expr {$y + 4.0}]
+    foreach {pump x} $pump_x {
+        pump_cap ${pump}_C1 $x [expr {$y + 2.1 + $pump_size / 2}] ${pump}_ct ${pump}_cb
+    }
+}
+
+set dry 1
+arrays 0.0
+foreach p $pins { lappend taken [lindex $p 1] }
+set pins {}
+set dry 0
+
+# DEVICE GROUPS
+set thick {MTF Mcl}
+set bank_grounds {MT5 MT4 MT3 MT2 MT1 MT0}
+set ties {MU0 MV0 MU1 MV1 MU2 MV2 MU3 MV3 MU4 MV4 MU5 MV5}
+set driven {ghi {Mhi Mlo} gsh {Msh}}
+set by_name {}
+foreach dev $dac_mos { dict set by_name [lindex $dev 0] $dev }
+set thick_switches {}
+foreach n $thick { lappend thick_switches [dict get $by_name $n] }
+set tie_switches {}
+foreach n $ties { lappend tie_switches [dict get $by_name $n] }
+set ground_switches {}
+foreach n $bank_grounds { lappend ground_switches [dict get $by_name $n] }
+set pump_nmos {}
+set flop_nmos {}
+set flop_pmos {}
+set pumps {}
+foreach dev $dac_mos {
+    lassign $dev name type w l d gate s b
+    if {$name in $thick || $name in $ties || $name in $bank_grounds || $name in {Mhi Mlo Msh}} continue
+    if {[string match g*_M* $name]} {
+        if {$type eq "lv_nmos"} { lappend pump_nmos $dev } else { dict lappend pumps $b $dev }
+    } elseif {$type eq "lv_nmos"} {
+        lappend flop_nmos $dev
+    } else {
+        lappend flop_pmos $dev
+    }
+}
+set trim_cells {}
+set logic_cells {}
+foreach cell $dac_cells {
+    if {[string match trimb* [lindex $cell 0]]} { lappend trim_cells $cell } else { lappend logic_cells $cell }
+}
+
+proc nmos_group {devices x base jog {dir up}} {
+    lassign [mos_row $devices $x $base $jog $dir] right placed
+    tie_strip p vss [expr {$x - 1.5}] [expr {$right + 0.5}] $base $dir
+    return $right
+}
+
+proc well_group {devices net x base jog} {
+    set start $x
+    lassign [mos_row $devices $x $base $jog] right placed
+    set top $base
+    foreach p $placed { set top [expr {max($top, [lindex $p 3])}] }
+    set x1 [tie_strip n $net [expr {$start - 1.5}] [expr {$right + 0.3}] $base]
+    rect nwell [expr {min($start - 1.9, $x1 - 0.4)}] [expr {$base - 1.9}] [expr {$right + 0.6}] [expr {$top + 0.3}]
+    return $right
+}
+
+# PLACEMENT
+# Each pump stands with the switch it drives and under its capacitor, where the channel's
+# lowest tracks keep the boosted nodes short
+set right [expr {$trim_x - 44.0}]
+foreach pump {ghi gsh} {
+    set start [expr {$right + 4.0}]
+    set switch {}
+    foreach n [dict get $driven $pump] { lappend switch [dict get $by_name $n] }
+    set group {}
+    foreach dev $pump_nmos { if {[string match ${pump}_* [lindex $dev 0]]} { lappend group $dev } }
+    if {[lindex $switch 0 1] eq "hv_nmos"} {
+        set right [nmos_group $switch $start $base $jog]
+        set right [nmos_group $group [expr {$right + 4.0}] $base $jog]
+    } else {
+        set right [nmos_group [concat $switch $group] $start $base $jog]
+    }
+    set boosted {}
+    set plain {}
+    foreach dev [concat {*}[dict values $pumps]] {
+        if {![string match ${pump}_* [lindex $dev 0]]} continue
+        if {[lindex $dev 7] eq "vdd"} { lappend plain $dev } else { lappend boosted $dev }
+    }
+    set right [well_group $boosted ${pump}_ct [expr {$right + 4.0}] $base $jog]
+    set right [well_group $plain vdd [expr {$right + 5.0}] $base $jog]
+}
+
+# The trim switches stand under the trim array, right of the pumps. Each bank's bottom
+# plate rises on metal3 straight to its own row tracks, and only the gates, ground and ties fall
+# to the channel, which must then end below a fixed array height.
+set arrays_y 34.0
+set under_base [expr {$arrays_y + 2.0}]
+set under_jog [expr {$under_base + 6.0}]
+foreach p $pins { lappend taken [lindex $p 1] }
+set first_under [llength $pins]
+set under_right [nmos_group $ground_switches [expr {max($right, $trim_x) + 2.0}] $under_base $under_jog down]
+set under_right [nmos_group $tie_switches [expr {$under_right + 4.0}] $under_base $under_jog down]
+foreach p [lrange $pins $first_under end] { lappend taken [lindex $p 1] }
+foreach r $risers { lappend taken [lindex $r 1] }
+
+# A tie's middle node joins its two devices on metal2 under the row and never reaches the channel.
+set link_ends {}
+foreach link $links {
+    lassign $link net x y
+    dict lappend link_ends $net $x
+    dict set link_y $net $y
+}
+dict for {net xs} $link_ends {
+    set xs [lsort -real $xs]
+    set y [dict get $link_y $net]
+    rect metal2 [expr {[lindex $xs 0] - 0.12}] [expr {$y - 0.12}] [expr {[lindex $xs end] + 0.12}] [expr {$y + 0.12}]
+}
+
+set x [cell_row $trim_cells [expr {$right + 6.0}] $base]
+set right [nmos_group $thick_switches [expr {$x + 3.0}] $base $jog]
+set x [cell_row $comp_cells [expr {$right + 6.0}] $base]
+set right [nmos_group $comp_nmos [expr {$x + 3.0}] $base $jog]
+set right [well_group $comp_pmos vdd [expr {$right + 4.0}] $base $jog]
+set x [cell_row $logic_cells [expr {$right + 6.0}] $base]
+set right [nmos_group $flop_nmos [expr {$x + 3.0}] $base $jog]
+set right [well_group $flop_pmos vdd [expr {$right + 4.0}] $base $jog]
+
+# ARRAYS AND WIRES
+set device_pins [llength $pins]
+set dry 1
+arrays 0.0
+set dry 0
+set channel_y [expr {$jog + 1.0}]
+lassign [assign_tracks $channel_y {rtop tf inp lvl}] tracks channel_top
+if {$channel_top + 3.0 > $arrays_y} { error "the channel reaches [expr {$channel_top + 3.0}] um" }
+set pins [lrange $pins 0 [expr {$device_pins - 1}]]
+arrays $arrays_y
+channel $tracks
+
+# BANK RISERS
+# The first riser of a bank climbs to every row of the bank; the others stop at the lowest.
+set climbed {}
+foreach riser $risers {
+    lassign $riser net x y
+    set ys [lsort -real [dict get $bank_tracks $net]]
+    if {$net in $climbed} { set ys [lrange $ys 0 0] }
+    lappend climbed $net
+    rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
+    foreach yt $ys { via via3 $x $yt 0.3 0.3 }
+}
+
+# PORTS
+set ports {inp lvl vref clk bit charge share clear en comp done trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd vss}
+foreach n $ports {
+    set ty [dict get $tracks $n]
+    set xs {}
+    foreach p $pins { if {[lindex $p 0] eq $n} { lappend xs [lindex $p 1] } }
+    set xl [lindex [lsort -real $xs] 0]
+    box values [g [expr {$xl - 0.15}]] [g [expr {$ty - 0.15}]] [g [expr {$xl + 0.15}]] [g [expr {$ty + 0.15}]]
+    label $n c metal4
+    port make
+}
+
+select top cell
+save sar_core
+gds write sar_core.gds
+quit -noprompt
