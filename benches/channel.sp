@@ -9,5 +9,5 @@ pulskip channel: four Inject levels across the unity-gain range at gain 1
 * ngspice sets trtol to 1 by itself when XSPICE devices are present, so the deck sets none
 .include channel_measures.cir
 .save v(inj) v(in) i(Vcount)
-.tran 1n 45.1u
+.tran 1n 45.1u 0 10n
 .end

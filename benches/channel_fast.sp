@@ -8,5 +8,5 @@ pulskip channel at 12.8 MHz: four Inject levels across the unity-gain range at g
 .include channel_frames.cir
 .include channel_measures.cir
 .save v(inj) v(in) i(Vcount)
-.tran 0.5n 22.6u
+.tran 0.5n 22.6u 0 5n
 .end

@@ -4,7 +4,9 @@
 
 .param t0={32*tclk}
 .param tframe={64*tclk}
-* reltol 1e-3 moves the DAC levels by under 10 uV against 1e-4 and runs the frames about 1.4 times faster
+* Against reltol 1e-4 with a 1 ns largest step, reltol 1e-3 with a 10 ns largest step (set on each
+* deck's .tran) left the DAC levels at the ten firings of a frame within 1 uV and the held node within
+* 82 uV (frame at tt). KLU is left out: with it the operating point at ss_cold fails.
 * rshunt (1 TOhm on every node, under 1 pA) lets the operating point converge at ss_cold and keeps gain10 from stalling in the warm-up
 .options method=gear reltol=1e-3 rshunt=1e12
 

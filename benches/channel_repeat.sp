@@ -24,5 +24,5 @@ pulskip channel: one level above mid-scale in two consecutive frames, then a ste
 .meas tran in_error_lsb param='abs(code_in-code_repeat-(level_in-level_inject)*1024/vref)'
 
 .save v(inj) v(in) i(Vcount)
-.tran 1n 35.1u
+.tran 1n 35.1u 0 10n
 .end

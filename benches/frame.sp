@@ -8,5 +8,5 @@ pulskip: one frame at gain 1 with 0.33 V on Inject
 .include channel_frames.cir
 .meas tran code find par('1000*i(Vcount)') at={t0+64*tclk+30n}
 .save i(Vcount)
-.tran 1n 15.1u
+.tran 1n 15.1u 0 10n
 .end

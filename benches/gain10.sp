@@ -41,5 +41,5 @@ pulskip at gain 10: four sensor steps 1.1 mV apart at IN, and the power over who
 .meas tran power_uw param='analog_uw+controller_uw'
 
 .save v(in) i(Vcount) v(vdd) i(Vdd) v(vref_src) i(Vref) v(ibias) i(Vsens)
-.tran 1n 45.1u
+.tran 1n 45.1u 0 10n
 .end
