@@ -87,13 +87,10 @@ let vhalf = vsupply/2
 set vhalf = "$&vhalf"
 set period = 156.25e-9
 
-* With the DAC's thick-oxide switches and larger pumps the operating point failed at tt, so every
-* run starts from zero volts (uic); the DAC clears and charges in the clocks before the first share.
-
 * SETTLED LEVELS
 * With the comparator idle, the level on C_L 2 ns before and 40 ns after each opening of the
 * share switch; the held side is then placed relative to the settled level.
-tran 1n 625n uic
+tran 1n 625n
 let step = 0
 let tfrom = 1.5*$period - 20e-9
 meas tran topen when v(clk)=$vhalf fall=1 from=$&tfrom
@@ -142,7 +139,7 @@ while k lt 6
   alterparam delta3 = $&middle
   set k = "$&k"
   reset
-  tran 1n 625n uic
+  tran 1n 625n
   let tworst = $tworst
   let middle = ($low1 + $high1)/2
   let tfrom = 1.5*$period - 20e-9
@@ -199,7 +196,7 @@ foreach shift -2e-9 2e-9
     alterparam delta3 = $&delta
     alterparam shift = $shift
     reset
-    tran 1n 625n uic
+    tran 1n 625n
     let wrong = $wrong
     let tread = 1.5*$period + 60e-9
     meas tran vout find v(decision) at=$&tread

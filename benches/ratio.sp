@@ -5,9 +5,10 @@ DAC ratio: C_L against C_R at trim codes 0, 32 and 63, untrimmed error, trim ste
 
 .param tclk=156.25n
 .param tw={3*tclk}
-* rshunt (1 TOhm from every node to ground, under 1 pA here) lets the operating point converge at
-* ss_cold, where 16 of 20 mismatch runs of this bench failed it without
-.options method=gear reltol=1e-4 rshunt=1e12
+* With the DAC's thick-oxide ground switches and larger pumps the operating point failed at tt, with
+* rshunt or without (gmin and source stepping and the transient fallback all stopped). The deck
+* starts from zero (uic); window 0 charges every node before the measured windows.
+.options method=gear reltol=1e-4
 
 * SUPPLIES, REFERENCE AND BIAS
 Vdd vdd 0 {vdd}
@@ -81,5 +82,5 @@ Cwire out 0 4f
 .meas tran share_offset_mv param='1000*offset'
 
 .save v(out) v(xdac.rtop)
-.tran 1n 1.885u
+.tran 1n 1.885u uic
 .end

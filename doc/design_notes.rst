@@ -54,11 +54,40 @@ CDS and comparator
   is a bootstrapped NMOS alone, because its PMOS's well junction leaked into the held node.
 - V_RST sat 0.48 mV high at the clock-8 sample at ss_cold, because the ladder and the track path
   were in series with C_samp. The decoupling went from 0.3 to 0.1 pF, with a 2 um track gate.
-- Open: with the comparator's input pair on the held node in place of the bench stand-in, V_ZERO
-  spreads from 31 to 44 mV across corners (above 39.4 mV at ff_hot) and the zero-scale droop at
-  ff_hot reaches 2.75 LSB from the PMOS pair's gate leakage. The comparator's input capacitance must
-  be smaller and flatter, and its gate leakage on inp a few pA at most. This was seen in a scratch run
-  only; the cds benches still load the held node with the stand-in.
+- The CDS benches loaded the held node with a stand-in pair (4/0.5 um NMOS and PMOS with source and
+  drain at 0.3 V) in place of the comparator. With the comparator itself on the held node, biased
+  from the termination and fired at every conversion clock, V_ZERO was 37.0 mV at ss_cold and
+  43.7 mV at ff_hot with C_T at 45 fF (cds), so ff_hot missed the 39.4 mV limit and its full-scale
+  headroom fell to 15.8 mV. C_T is now 25 fF, and V_ZERO lies between 28.9 mV (ss_cold) and
+  36.0 mV (ff_hot) with at least 23.3 mV of headroom (cds, four corners). The CDS benches share one
+  include that holds the comparator, its termination bias and its enable.
+- The full-scale droop of 0.37 LSB at ff_hot came from the stand-in. With the comparator as the load
+  it is 0.028 LSB at ff_hot and 0.013 LSB at tt (cds_droop). In a scratch copy of cds_droop at
+  ff_hot with a 0 V source in series with every terminal on the held and joined nodes, the CDS's own
+  switches carried about 2 pA (complement gate) and under 1 pA (discharge gate) into the held node,
+  and 3.5 pA (bottom switch) into the joined node.
+- Open: with the comparator as the load, the held node rises through the conversion at zero scale,
+  by 0.58 LSB at tt and 1.00 LSB at ff_hot (cds_droop), against 0.25 LSB. At ff_hot the comparator's
+  input pair draws 26.5 pA into inp at 0.04 V with the latch idle (10.8 pA through the PMOS gate,
+  15.7 pA through the NMOS gate), against 3.2 pA at 0.57 V (operating point of the comparator on
+  its termination bias). That is most of the 31 pA that the slope at ff_hot implies. At tt the idle
+  gate current is 4.3 pA, so most of the tt droop comes with the firings, and that part has not been
+  isolated. The 0.25 LSB limit allows about 8 pA on the held node, and the CDS cannot add enough
+  capacitance there without moving V_ZERO or C_samp, so the comparator's gate current on inp must
+  come down.
+- The complement gate's bootstrap grounded its capacitor from the inverted enable, before the gate
+  had come down through the level shifter. For that moment the bootstrap's input device tied the
+  grounded plate to track_out while the track gate and the complement gate were still closed, a path
+  from VP to ground with the held node on it. The plate is now grounded by a NOR of the enable and of
+  the gate itself, the latter taken through an NMOS whose gate is at VDD, so that the NOR never sees
+  the boosted level. The enable input releases the plate as soon as the switch turns on. The CDS
+  gain is 1.0000 to 1.0009 at the four corners (cds).
+- Open: with the comparator as the load, the held node sits above VP at the end of the track
+  window, by 140 to 380 uV, against 150 uV (cds_track: 291 uV at tt, 377 uV at ss_cold, 342 uV at
+  ss_hot, 237 uV at ff_hot). The offset is there when VP does not step at all (frame 1) and grows
+  with the level, while the pre gate, the same switch, settles within 39 uV. The earlier bootstrap
+  in the same deck at ff_hot gave 233 uV, so the change above is not the cause. The source has not
+  been isolated.
 
 - Two frames at the same Inject level (0.4 V at gain 1) gave codes 750 and 749 at tt and 754 and 750
   at ff_hot (channel_repeat). In the second frame at tt the held node sat 1.0 mV (1.7 LSB) lower,
@@ -78,11 +107,47 @@ CDS and comparator
   half a clock, and the deck ran to its end (2442 s in the last whole run). With the latch, the held
   node of the two repeated frames at ff_hot differed by 51 uV (0.09 LSB) at the last firing.
 
-- Open: at ff_hot the held top plate moves 0.37 LSB over the 55 conversion clocks at full scale,
-  against 0.25 LSB, while the other corners stay under 0.1 LSB. The leakage path has not been
-  isolated yet.
-- Open: the comparator's offset sigma at 0.05 V is about 4.6 mV over 20 samples at tt, against the
-  3 mV budget; at 0.3 and 0.59 V it is about 2.3 mV. The cause has not been analysed yet.
+- The comparator offset deck stopped with 'timestep too small' in 2 of its 80 samples (ss_hot
+  sample 13, ff_hot sample 19), because it had no pacing. Two pulse sources, each into its own
+  resistor, now put breakpoints 0.4 ns apart from 0.8 ns before to 2 ns after the middle of every
+  edge of the clock source (78.125 ns plus multiples of half a clock), where the clock inverter
+  switches. All 20 samples then gave the three offsets at ff_hot (sample 19 included) and at
+  ss_hot (sample 13 included, with the trial firing delay below in the comparator). The deck also
+  prints offset_shift_mv, the offset at 0.59 V less the offset at 0.05 V.
+- Open: the offset sigma is still above 3 mV at 0.05 V. Mismatch in a DC scratch deck (20 samples
+  at tt, mismatch enabled one device group at a time through mm_ok) put the input stage alone at
+  about 2.8 mV at 0.05 V, mostly from the diode loads (1.9 mV) and the cross-coupled pair
+  (1.3 mV), against 1.0 mV from the PMOS input pair. The same latch with the input stage's
+  mismatch turned off gave about 3 mV at 0.05 V and 2.4 mV at 0.3 V in the offset deck, so the
+  latch offset is about 12 mV at its own input and the stage gain of 3.8 to 4.8 divides it down.
+- Longer input-stage loads cut the stage offset but made the comparator remember the previous
+  input. With the loads, cross-coupled pair and fold mirrors at L = 4 um and 4/1 um latch inputs,
+  the offset sigma at tt fell to about 2 mV (first 6 samples), but 85 ns after a 0.3 V step on inn
+  the stage still held 3.3 mV of input-referred error, against 0.19 mV with the 2 um devices
+  (scratch transient at tt, x - y over the stage gain). The loads alone at 1/4 um gave 0.87 mV,
+  and 2/3 um loads 1.2 mV. The DAC makes such a step in the share that ends each approximation,
+  78 ns before the firing, so these sizes were dropped. Larger StrongARM cross pairs (2/0.6 um)
+  with the original stage did not lower the offset (sigma about 4.5 mV at tt, first 9 samples).
+- A firing delay was tried against the share switch. The first version used a self-cascode copy
+  of the tail (3.2/1 um over 0.4/2 um) as the starved pull-down and delayed firing by only
+  0.6 ns at tt: the top device's channel shared charge with the delay node the moment the clock
+  switch closed. A single 0.4/2 um device above the switches gave 6.1, 6.7 and 8.3 ns from the
+  falling clock edge to fireb at ff_hot, tt and ss_cold, and the comparator rows held (decision
+  7.4, 10.4, 8.8 and 6.5 ns at tt, ss_cold, ss_hot and ff_hot, no wrong decision). With it, the
+  operating point of the DAC timing deck failed at ss_cold ('Transient op failed, timestep too
+  small'), with or without the enable device in the stack, while it converges with the present
+  comparator, so the delay is not in the comparator yet.
+- Open: the comparator decides before the share switch's charge (350 to 610 uV on C_L) has
+  reached the input stage's outputs. The share deck finds the held level at which each decision
+  flips with the two clocks aligned, then moves the comparator's clock 2 ns early and late with
+  the held side 0.25 LSB either side of it. With the present comparator no decision changed at tt
+  (trip levels up to 656 uV above C_L's settled level), and 2 of 12 changed at ss_cold (trip levels
+  up to 1.59 mV above it). With the delay they lay 94, 281
+  and 469 uV above it at tt (up to 594 uV at ff_hot), and one of 12 decisions changed at ff_hot.
+  The stage's time constant (about 12 ns at tt, 10 to 14.5 MHz over the corners) is longer than
+  any delay that fits in the 20 ns decision time.
+- The share deck's operating point failed at ss_cold ('Transient op failed, timestep too small')
+  with either comparator. rshunt (1 TOhm from every node to ground) lets it converge.
 
 DAC
 ---
@@ -109,6 +174,81 @@ DAC
   ratio runs of the last whole run), mostly the comparator's input and the wire on C_L. That leaves
   7 trim codes spare at the nearer end at ff_hot, against 4 needed; a matching dummy on C_R would
   centre the range once the comparator's input capacitance is final.
+- With every switch off, C_L lost 6.3 LSB and C_R 2.1 LSB over 10 clocks at 0.55 V at ff_hot
+  (dac_hold, trim code 32). An operating-point probe of each switch at 0.55 V gave 1.04 nA through
+  the clear switch, 1.04 nA through C_R's ground switch and 2.1 nA through the trim banks, of which
+  0.92 nA went through bank 4's stacked ground switch and 0.35 nA through bank 5's off tie. A stack
+  of two minimum lv devices leaks only 2.5 times less than one, and a longer lv device leaks more
+  (4.5 nA at 0.15/0.5 um against 0.35 nA at 0.15/0.13 um), but a thick-oxide NMOS leaks about 8 pA
+  per um there. The clear switch, C_R's ground switch and the trim ground switches are now hv
+  devices (R_on near 5.8 kOhm per um at ss_cold, so 2 um for C_R and 1.5 um for the clear); the
+  ties stay lv, because an hv tie at 0.6 V on C_L is off at ss_cold, and are stacks of two. The
+  drift was then 0.38 LSB at most, on C_L at 0.55 V (dac_hold, ff_hot).
+- An hv VREF switch for C_R, tried with the ground switches, charged C_R to only 0.32 to 0.55 V on
+  the extracted core (sar_core_ratio), because the drawn pump's top plate and gate carry 15 to
+  21 fF of wiring against its 50 fF capacitor, and the hv device needs the whole boost. The VREF
+  switch is lv again. It leaks into C_R only at low levels, where C_R's ground switch leaked out of
+  it before.
+
+Layout
+------
+
+- The kit's Magic generator draws the 1.14 um trim MIM with a 0.74 um top contact. The kit's
+  output rules keep 0.36 um between the contact's edge and any Vmim cut, so no cut was written and
+  every trim unit's top plate stood on a net of its own in LVS. The contact now covers the whole
+  MIM, which leaves exactly 0.36 um around one cut. The 1.145 um side is drawn as 1.15 um (0.4%
+  over, inside LVS's 1%).
+- On devices 0.15 to 0.6 um wide the generator's drain and source vias sat within 0.22 um of the
+  gate's via, and their Metal1 was under 0.09 um2 (V1.b, M2.b, M1.b and M1.d in the kit's deck).
+  Drain and source now leave on Metal1 to vias below the device, and the generator draws no vias of
+  its own there.
+- On the 0.15 and 0.3 um thick-oxide ground switches the generator's drain and source Metal1 came
+  within 0.09 um of the gate contact's (M1.b). The gate contact is set 0.45 um from the gate on
+  those two devices.
+- The first two pump capacitors stood 8.5 um apart, and one's top-plate stack landed on the
+  other's Metal5 plate, which shorted ct of one pump to cb of the other in LVS. Each capacitor now
+  stands above its own pump's devices, 18 um from the other.
+- In the first floorplan (one Metal4 track for each net across a 420 um channel, main units 17.3 um
+  apart) the extracted wiring was 327 fF on lvl and 191 fF on rtop, with 56 fF between the two.
+  Nets whose spans do not overlap now share tracks, a grounded TopMetal1 strip stands between main
+  units side by side, C_R's and C_L's TopMetal2 lines run in different row gaps, and the arrays
+  stand over their switches. lvl now carries 149 fF, rtop 100 fF and lvl to rtop 13 fF.
+- With the trim banks interleaved unit by unit, every bank's bottom plate ran the full length of
+  four rows, and bank 5 carried 87 fF (bank 0 26 fF). An off bank is tied to C_L's top, so its
+  wiring adds to C_L, and each bank's step shrinks by its wiring to ground. Each bank now fills
+  whole rows (bank 5 two, bank 4 one, banks 0 to 3 the bottom row from the spines outward), with
+  the widest bank's track next to the plates. Bank 5 is down to 38 fF, bank 0 to 17 fF.
+- The drawn pumps lost their boost to wiring. The gate and top plate of each pump carried 33 to
+  37 fF (ghi 20 fF, gsh 22 fF, ct 13 to 15 fF) against the 50 fF capacitor, and C_R reached only
+  0.534 V at ss_cold and 0.573 V at ss_hot (sar_core_ratio, extracted). With 100 fF, C_R still
+  ended 196 uV short of VREF at ss_cold. The pump capacitor is now 10 x 10 um (about 150 fF), and
+  C_R ends within 1.7 uV of VREF at tt, ss_cold, ss_hot and ff_hot (sar_core_ratio, extracted).
+  On the schematic, dac_timing still passes at ss_cold and ff_hot (share error 0.07 and 1.75 uV,
+  retiming shift 0.33 and 0.02 uV).
+- An off trim bank's bottom plate is tied to C_L's top. Any of its wiring that does not couple to
+  C_L's top then adds to C_L while the bank is off, and that capacitance is lost from the bank's
+  step. With the switches in the base row, each bank's plate came down a spine, ran across the
+  channel and climbed two metal3 columns. This was 16 fF of wiring for bank 0 and 38 fF for bank
+  5, and each tie's middle node added another 5 fF. The step was 0.056 to 0.068% against 0.133% on
+  the schematic. The banks' ground switches and ties now stand in their own row under the trim
+  array. Each bank's plate rises on metal3 from its switches straight to its own row tracks. A
+  tie's middle node joins its two devices on Metal2 under the row and never reaches the channel,
+  and the gates fall to the channel on the side away from the riser. The banks now carry 6.7 fF
+  (bank 0) to 24.7 fF (bank 5), the middle nodes 0.7 fF, and the step is 0.105 to 0.107% at the
+  four corners (sar_core_ratio, extracted, no mismatch). Bank 0 still carries about 3.7 fF to
+  nodes other than C_L's top and bank 1's plate, against its 2.1 fF unit.
+- Once C_R reached VREF, the untrimmed C_L was 5.2% (ss_cold) to 5.8% (tt) above C_R on the
+  extracted core. Two things caused this: C_L's top had 149 fF of wiring against 100 fF on C_R's
+  top, and the off banks' wiring adds to C_L at code 32. A Metal4 plate on C_R's top now stands
+  under the main array's ground plane, next to C_R's lower stack. It is 29 x 19 um and adds
+  49 fF (extracted). Because it is wiring, it follows the wiring on C_L's side over process. A
+  dummy MIM unit would follow the MIM instead. The untrimmed error is now -0.23% at tt, -0.12% at
+  ss_cold, -0.21% at ss_hot and -0.14% at ff_hot, with best codes 33 to 34 (sar_core_ratio,
+  extracted, no mismatch). A Metal4 plate wider than 30 um needs slits (Slt.c.M4), so the plate
+  stays under that width.
+- After the pump capacitor grew, the gsh pump's bottom-plate column fell where the vdd well's tie
+  was placed. The tie moved left, and its well came within 0.4 um of the boosted well (NW.b). The
+  vdd well group now starts 5 um after the boosted one.
 
 Benches
 -------
@@ -146,6 +286,22 @@ Benches
   of the time loading the device models. With the pacing, a 45 us deck of four frames took 2724 to
   3022 s of ngspice's analysis time in the last whole run, with all eight cores busy. The repeated
   level and the step at IN run as their own bench (channel_repeat) beside the four Inject levels.
+- To cut that time we ran the frame deck (0.33 V on Inject, tt) directly in ngspice with the ten
+  DAC levels at the firings and the held node saved, against a reference at reltol 1e-4 (1287 s of
+  CPU, 45391 time points), all runs on a loaded machine at the same time. reltol 1e-3 as before took
+  763 s (30351 points); with KLU and a 10 ns largest step it took 555 s (18792 points); with a 3 ns
+  step 595 s. All gave code 632, and every DAC level lay within 1 uV of the reference. The held
+  node lay 68 uV from the reference at reltol 1e-3, 70 uV with the 3 ns step and 82 uV with the
+  10 ns step. Overriding the trtol that XSPICE forces (xtrtol 2 and 3) saved another 14 and 21% but
+  moved the held node by 121 and 242 uV, so the decks keep trtol at 1 and take the 10 ns step.
+  KLU was then dropped again: with it the channel's operating point at ss_cold failed (gmin and
+  source stepping and the transient fallback all stopped, 'singular matrix' at ibias), with the
+  thick-oxide DAC switches and with lv ones alike, and without it the same deck converges. About
+  three quarters of the remaining points lie within 3 ns after the clock edges, where the logic
+  switches. This comparison was made at tt only. The tool notes (Whole-channel
+  transients) record one frame at ss_hot whose last decision changed with a 10 ns step although
+  top - lvl was -379 uV at its firing in both runs; that is the comparator deciding while the share
+  switch's charge lands (review finding R8).
 
 - The ratio bench gave no value in 21 of its 80 mismatch runs. At ss_cold 16 of 20 runs failed
   their operating point; with rshunt (1 TOhm from every node to ground), as in the channel decks,
@@ -164,6 +320,33 @@ Benches
   input stage had settled at ss_cold, and the stale 1 voided the level. The 26 firings of each level
   now start one clock before its ramp, 224 ns after the jump; three samples at ss_cold then gave all
   three offsets (`signoff sim signoff/pulskip.toml comparator_offset --corner ss_cold --samples 3`).
+
+- dac_bit_retiming could not fail. Its bit edges lay 5 ns either side of the source's clock edge,
+  but the clock inverter switches about 11 ns into that 20 ns edge, so both bit edges came before
+  the crossing, and a flip-flop that captured on the rising edge passed too. Placing the bit edges
+  at a fixed time did not hold over corners, because the crossing moves by 2 ns between ff_hot and
+  ss_cold. Each bit edge now comes from a 20 ns source edge like the clock's, through a kit gate
+  that switches at the same point of the edge, so it follows the clock crossing, and the
+  dac_bit_edges row checks both crossings as measured (4.25 ns of margin at ff_hot and 4.37 ns at
+  ss_cold). A second pair straddles the falling edge that retimes the bit and moves the shared
+  level by 295 mV (dac_bit_capture), so the bench sees a capture on the wrong edge.
+- With the hv switches, the four DACs of that bench found no operating point at tt or ss_cold:
+  gmin stepping, source stepping and the transient fallback all stopped, with or without rshunt.
+  The bench now starts from zero volts (uic). The DACs are cleared and charged in clocks 0 and 1,
+  before anything is measured.
+
+- The first C_L and C_R bench (dac_cl) held the clock low and found C_R 176 fF lower at 0 V than
+  at 0.6 V at ss_cold. With no clock edge the retiming flip-flops sat where leakage left them at
+  the operating point (charge and bit both 1), so the VREF switch was on and its channel charge
+  followed the level. The bench now holds the clock high, which turns off every charge and clear
+  gate through the inverted clock; C_R then varies by under 0.3 fF over the range.
+
+- The ratio bench found no operating point on the extracted core at tt. Gmin and source stepping
+  failed, and ngspice's transient fallback stopped at vref on a step too small. This happened with
+  rshunt (1 TOhm) and, after the switches moved under the trim array, also without rshunt at tt
+  and ss_cold. The bench now starts from zero (uic) and computes no operating point. Window 0
+  charges every node before the measured windows, and the offset that window 0 measures is -0.26
+  to +0.18 mV at the four corners (sar_core_ratio, extracted).
 
 - With a .control section, ngspice evaluated the decks' .meas lines twice, and every 'param' measure
   failed on the second pass. The decks run their analysis with .tran and no .control section.
