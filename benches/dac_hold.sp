@@ -30,11 +30,14 @@ Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
 Rpace_late pace_late 0 1k
 
 * CONTROLS
-* Clock 0 clears C_L; six charges and shares, LSB first, build the level on both capacitors; from
-* the falling edge of clock 6 every switch is off for the 10 clocks measured
-Vclear clear_src 0 pwl(0 {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0)
-Vcharge charge_src 0 pwl(0 {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
-Vshare share_src 0 pwl(0 {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+* The run starts from zero volts, and the comparators' bias takes about 2 us to settle, so the
+* sequence starts at t0, with the DAC clearing, charging and sharing every clock until then. Clock 0
+* clears C_L; six charges and shares, LSB first, build the level on both capacitors; from the
+* falling edge of clock 6 every switch is off for the 10 clocks measured.
+.param t0={20*tclk}
+Vclear clear_src 0 pwl(0 {vdd} {t0+tclk+2n} {vdd} {t0+tclk+2.1n} 0)
+Vcharge charge_src 0 pwl(0 {vdd} {t0+6*tclk+2n} {vdd} {t0+6*tclk+2.1n} 0)
+Vshare share_src 0 pwl(0 {vdd} {t0+6*tclk+2n} {vdd} {t0+6*tclk+2.1n} 0)
 Xb1 clear clear_src vdd 0 sg13g2_buf_1
 Xb2 charge charge_src vdd 0 sg13g2_buf_1
 Xb3 share share_src vdd 0 sg13g2_buf_1
@@ -44,11 +47,11 @@ Vtrim_lo trim_lo 0 0
 
 * BITS
 * 000101, 100000 and 111011 from the MSB give 0.078, 0.5 and 0.92 of VREF (0.047, 0.3 and 0.553 V)
-Vbit_low bit_low_src 0 pwl(0 {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0 {2*tclk+2n} 0 {2*tclk+2.1n} {vdd}
-+ {3*tclk+2n} {vdd} {3*tclk+2.1n} 0)
-Vbit_mid bit_mid_src 0 pwl(0 0 {5*tclk+2n} 0 {5*tclk+2.1n} {vdd} {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
-Vbit_high bit_high_src 0 pwl(0 {vdd} {2*tclk+2n} {vdd} {2*tclk+2.1n} 0 {3*tclk+2n} 0 {3*tclk+2.1n} {vdd}
-+ {6*tclk+2n} {vdd} {6*tclk+2.1n} 0)
+Vbit_low bit_low_src 0 pwl(0 {vdd} {t0+tclk+2n} {vdd} {t0+tclk+2.1n} 0 {t0+2*tclk+2n} 0 {t0+2*tclk+2.1n} {vdd}
++ {t0+3*tclk+2n} {vdd} {t0+3*tclk+2.1n} 0)
+Vbit_mid bit_mid_src 0 pwl(0 0 {t0+5*tclk+2n} 0 {t0+5*tclk+2.1n} {vdd} {t0+6*tclk+2n} {vdd} {t0+6*tclk+2.1n} 0)
+Vbit_high bit_high_src 0 pwl(0 {vdd} {t0+2*tclk+2n} {vdd} {t0+2*tclk+2.1n} 0 {t0+3*tclk+2n} 0 {t0+3*tclk+2.1n} {vdd}
++ {t0+6*tclk+2n} {vdd} {t0+6*tclk+2.1n} 0)
 Xb4 bit_low bit_low_src vdd 0 sg13g2_buf_1
 Xb5 bit_mid bit_mid_src vdd 0 sg13g2_buf_1
 Xb6 bit_high bit_high_src vdd 0 sg13g2_buf_1
@@ -66,8 +69,8 @@ Cwire_mid out_mid 0 4f
 Cwire_high out_high 0 4f
 
 * MEASURES
-.param thold={7*tclk}
-.param tend={17*tclk}
+.param thold={t0+7*tclk}
+.param tend={t0+17*tclk}
 .meas tran vl_low find v(out_low) at={thold}
 .meas tran vl_mid find v(out_mid) at={thold}
 .meas tran vl_high find v(out_high) at={thold}
@@ -90,44 +93,45 @@ Cwire_high out_high 0 4f
 
 * LV OXIDE STRESS
 * Largest gate-to-source or gate-to-drain voltage of the share switch in each DAC and of every lv device
-* in the first DAC's two boosters, over the whole run
-.meas tran stress_0 max par('abs(v(xlow.gsh)-v(xlow.rtop))')
-.meas tran stress_1 max par('abs(v(xlow.gsh)-v(out_low))')
-.meas tran stress_2 max par('abs(v(xmid.gsh)-v(xmid.rtop))')
-.meas tran stress_3 max par('abs(v(xmid.gsh)-v(out_mid))')
-.meas tran stress_4 max par('abs(v(xhigh.gsh)-v(xhigh.rtop))')
-.meas tran stress_5 max par('abs(v(xhigh.gsh)-v(out_high))')
-.meas tran stress_6 max par('abs(v(xlow.ghi)-v(xlow.xghi.ct))')
-.meas tran stress_7 max par('abs(v(xlow.ghi)-v(vdd))')
-.meas tran stress_8 max par('abs(v(xlow.hi_onb)-v(xlow.ghi))')
-.meas tran stress_9 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.ct))')
-.meas tran stress_10 max par('abs(v(xlow.ghi)-v(xlow.xghi.cb))')
-.meas tran stress_11 max par('abs(v(xlow.ghi)-v(vref))')
-.meas tran stress_12 max par('abs(v(xlow.xghi.gl)-v(xlow.xghi.cb))')
-.meas tran stress_13 max par('abs(v(xlow.xghi.gl)-0)')
-.meas tran stress_14 max par('abs(v(xlow.ghi)-v(xlow.xghi.gl))')
-.meas tran stress_15 max par('abs(v(xlow.ghi)-0)')
-.meas tran stress_16 max par('abs(v(vdd)-v(xlow.ghi))')
-.meas tran stress_17 max par('abs(v(vdd)-v(xlow.xghi.gx))')
-.meas tran stress_18 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.gx))')
-.meas tran stress_19 max par('abs(v(xlow.hi_onb)-0)')
-.meas tran stress_20 max par('abs(v(xlow.gsh)-v(xlow.xgsh.ct))')
-.meas tran stress_21 max par('abs(v(xlow.gsh)-v(vdd))')
-.meas tran stress_22 max par('abs(v(xlow.share_onb)-v(xlow.gsh))')
-.meas tran stress_23 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.ct))')
-.meas tran stress_24 max par('abs(v(xlow.gsh)-v(xlow.xgsh.cb))')
-.meas tran stress_25 max par('abs(v(xlow.gsh)-v(vref))')
-.meas tran stress_26 max par('abs(v(xlow.xgsh.gl)-v(xlow.xgsh.cb))')
-.meas tran stress_27 max par('abs(v(xlow.xgsh.gl)-0)')
-.meas tran stress_28 max par('abs(v(xlow.gsh)-v(xlow.xgsh.gl))')
-.meas tran stress_29 max par('abs(v(xlow.gsh)-0)')
-.meas tran stress_30 max par('abs(v(vdd)-v(xlow.gsh))')
-.meas tran stress_31 max par('abs(v(vdd)-v(xlow.xgsh.gx))')
-.meas tran stress_32 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.gx))')
-.meas tran stress_33 max par('abs(v(xlow.share_onb)-0)')
+* in the first DAC's two boosters, from t0 on
+.meas tran stress_0 max par('abs(v(xlow.gsh)-v(xlow.rtop))') from={t0}
+.meas tran stress_1 max par('abs(v(xlow.gsh)-v(out_low))') from={t0}
+.meas tran stress_2 max par('abs(v(xmid.gsh)-v(xmid.rtop))') from={t0}
+.meas tran stress_3 max par('abs(v(xmid.gsh)-v(out_mid))') from={t0}
+.meas tran stress_4 max par('abs(v(xhigh.gsh)-v(xhigh.rtop))') from={t0}
+.meas tran stress_5 max par('abs(v(xhigh.gsh)-v(out_high))') from={t0}
+.meas tran stress_6 max par('abs(v(xlow.ghi)-v(xlow.xghi.ct))') from={t0}
+.meas tran stress_7 max par('abs(v(xlow.ghi)-v(vdd))') from={t0}
+.meas tran stress_8 max par('abs(v(xlow.hi_onb)-v(xlow.ghi))') from={t0}
+.meas tran stress_9 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.ct))') from={t0}
+.meas tran stress_10 max par('abs(v(xlow.ghi)-v(xlow.xghi.cb))') from={t0}
+.meas tran stress_11 max par('abs(v(xlow.ghi)-v(vref))') from={t0}
+.meas tran stress_12 max par('abs(v(xlow.xghi.gl)-v(xlow.xghi.cb))') from={t0}
+.meas tran stress_13 max par('abs(v(xlow.xghi.gl)-0)') from={t0}
+.meas tran stress_14 max par('abs(v(xlow.ghi)-v(xlow.xghi.gl))') from={t0}
+.meas tran stress_15 max par('abs(v(xlow.ghi)-0)') from={t0}
+.meas tran stress_16 max par('abs(v(vdd)-v(xlow.ghi))') from={t0}
+.meas tran stress_17 max par('abs(v(vdd)-v(xlow.xghi.gx))') from={t0}
+.meas tran stress_18 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.gx))') from={t0}
+.meas tran stress_19 max par('abs(v(xlow.hi_onb)-0)') from={t0}
+.meas tran stress_20 max par('abs(v(xlow.gsh)-v(xlow.xgsh.ct))') from={t0}
+.meas tran stress_21 max par('abs(v(xlow.gsh)-v(vdd))') from={t0}
+.meas tran stress_22 max par('abs(v(xlow.share_onb)-v(xlow.gsh))') from={t0}
+.meas tran stress_23 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.ct))') from={t0}
+.meas tran stress_24 max par('abs(v(xlow.gsh)-v(xlow.xgsh.cb))') from={t0}
+.meas tran stress_25 max par('abs(v(xlow.gsh)-v(vref))') from={t0}
+.meas tran stress_26 max par('abs(v(xlow.xgsh.gl)-v(xlow.xgsh.cb))') from={t0}
+.meas tran stress_27 max par('abs(v(xlow.xgsh.gl)-0)') from={t0}
+.meas tran stress_28 max par('abs(v(xlow.gsh)-v(xlow.xgsh.gl))') from={t0}
+.meas tran stress_29 max par('abs(v(xlow.gsh)-0)') from={t0}
+.meas tran stress_30 max par('abs(v(vdd)-v(xlow.gsh))') from={t0}
+.meas tran stress_31 max par('abs(v(vdd)-v(xlow.xgsh.gx))') from={t0}
+.meas tran stress_32 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.gx))') from={t0}
+.meas tran stress_33 max par('abs(v(xlow.share_onb)-0)') from={t0}
 .meas tran lv_stress_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(stress_0,stress_1),stress_2),stress_3),stress_4),stress_5),stress_6),stress_7),stress_8),stress_9),stress_10),stress_11),stress_12),stress_13),stress_14),stress_15),stress_16),stress_17),stress_18),stress_19),stress_20),stress_21),stress_22),stress_23),stress_24),stress_25),stress_26),stress_27),stress_28),stress_29),stress_30),stress_31),stress_32),stress_33)'
 
 .save v(out_low) v(out_mid) v(out_high) v(xlow.rtop) v(xmid.rtop) v(xhigh.rtop)
 .save v(vdd) v(vref) v(xhigh.gsh) v(xlow.ghi) v(xlow.gsh) v(xlow.hi_onb) v(xlow.share_onb) v(xlow.xghi.cb) v(xlow.xghi.ct) v(xlow.xghi.gl) v(xlow.xghi.gx) v(xlow.xgsh.cb) v(xlow.xgsh.ct) v(xlow.xgsh.gl) v(xlow.xgsh.gx) v(xmid.gsh)
-.tran 1n {tend+10n}
+* With the thick-oxide switches and 150 fF pumps the operating point failed at tt and ss_hot
+.tran 1n {tend+10n} uic
 .end

@@ -348,5 +348,13 @@ Benches
   charges every node before the measured windows, and the offset that window 0 measures is -0.26
   to +0.18 mV at the four corners (sar_core_ratio, extracted).
 
+- With the thick-oxide switches and 150 fF pumps, the operating point of the DAC hold deck failed at
+  tt and ss_hot, and so did the schematic ratio deck's and the comparator share deck's at tt. The
+  ratio and hold decks now start from zero volts (uic). In the hold deck that first gave C_L a
+  drift of 1.15 LSB at tt, toward mid-range from both ends, while the comparators' bias settled
+  from zero; the DAC's sequence now starts 20 clocks in, and the drift is 0.24 to 0.59 LSB at the
+  four corners (dac_hold). A start from zero in the share deck gave 6 wrong decisions at tt and
+  ss_cold, so that deck keeps its operating point and fails at tt and ss_hot.
+
 - With a .control section, ngspice evaluated the decks' .meas lines twice, and every 'param' measure
   failed on the second pass. The decks run their analysis with .tran and no .control section.

@@ -6,6 +6,10 @@ operation; limits, errors and mode changes; and the budgets. A second reading of
 specification added three cases. Every case below held for the plan, and each is covered by a row of
 the sign-off configuration or by a run named in the last column. No limit was eased.
 
+Cases R1 to R16 come from a review of the channel's first version, tried as a new user would on a
+clean clone and read from its netlists, benches and last whole run. The ones still open are listed
+in signoff/pending with their reasons.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 30 22
@@ -129,3 +133,98 @@ the sign-off configuration or by a run named in the last column. No limit was ea
        breakpoints around every clock edge, so no step spans one.
      - Rows gain10_slope and power at tt, dac_ratio and dac_ratio_spare over 80 runs, and the
        channel decks at the four corners, all in the whole sign-off run.
+   * - R2
+     - CI took 53.6 minutes on 8 cores against about 30; the channel cost about 46 s of CPU per
+       simulated microsecond.
+     - high
+     - The channel decks take a 10 ns largest step, which left the DAC levels at the firings within 1
+       uV of a reltol 1e-4 reference and cut the CPU of one frame by 27%. KLU and a looser trtol were
+       measured and not kept (design notes).
+     - The README's run time; open in signoff/pending (ci_time).
+   * - R3
+     - The CDS benches loaded the held node with a stand-in, not the comparator; with it, V_ZERO
+       reached 44 mV at ff_hot.
+     - high
+     - The CDS benches share one include with the comparator, its termination bias and its enable, and
+       C_T went from 45 to 25 fF.
+     - Rows cds_vzero_low, cds_vzero_high and cds_headroom at every corner, now with the comparator as
+       the load.
+   * - R4
+     - Comparator offset sigma 3.5 to 4.3 mV against 3 mV, and no figure for its change with the common
+       mode.
+     - high
+     - Open. The offset deck is paced and prints offset_shift_mv for each sample; the stage loads and
+       the latch dominate the offset, and longer loads make the comparator remember the previous input.
+     - Rows comparator_offset_005, _030 and _059 (reported until met); open in signoff/pending
+       (comparator_offset).
+   * - R5
+     - The comparator's input is a level-dependent part of C_L, unmeasured, and it put the best trim
+       code at 7 to 15.
+     - medium
+     - The dac_cl bench measures C_L (with the comparator on it) and C_R from 0 to 0.6 V and bounds a
+       share's level error. On the drawn core a Metal4 plate on C_R's top balances the wiring and puts
+       the best code at 33 to 34.
+     - Rows dac_level_error (open in signoff/pending) and core_ratio in signoff/sar_core.toml.
+   * - R6
+     - Full-scale droop of the held node at ff_hot was 0.37 LSB against 0.25.
+     - medium
+     - The droop came from the bench's stand-in; with the comparator as the load it is 0.028 LSB at
+       ff_hot. The zero-scale droop is now the open one, from the comparator's input gate current.
+     - Rows cds_droop_full and cds_droop_zero (open in signoff/pending).
+   * - R7
+     - Margins under 5% on noise, gain-1 phase margin and gain-10 settling.
+     - medium
+     - Open.
+     - Open in signoff/pending (review_margins).
+   * - R8
+     - The comparator fires at the same edge that opens the share switch.
+     - medium
+     - Open. A bench moves the comparator's clock 2 ns either side of the share switch's opening at
+       0.25 LSB from the trip level; a 6 to 8 ns firing delay was tried and not kept.
+     - Row comparator_share_timing (open in signoff/pending).
+   * - R9
+     - The preamp's two gain boosters are feedback loops with no stability check.
+     - medium
+     - Open.
+     - Open in signoff/pending (review_boosters).
+   * - R10
+     - The negative rail's start-up was seen only inside the channel's warm-up.
+     - medium
+     - A bench powers the CDS up from zero with the controller in reset.
+     - Row cds_startup (the rail within 10% of its settled level after the 32 clocks of reset, at every
+       corner).
+   * - R11
+     - The summing-node capacitance is not reported.
+     - low
+     - Open.
+     - Open in signoff/pending (review_summing_node).
+   * - R12
+     - The preamp benches load VP with 0.85 pF instead of the CDS, and the reset path from VP onto the
+       + input is not seen.
+     - high
+     - Open.
+     - Open in signoff/pending (review_preamp_load).
+   * - R13
+     - dac_bit_retiming could not fail: both bit edges came before the clock crossing.
+     - medium
+     - Each bit edge follows the clock crossing by 5 ns either way at every corner, and a second pair
+       straddles the falling edge that retimes the bit.
+     - Rows dac_bit_retiming, dac_bit_edges and dac_bit_capture at every corner.
+   * - R14
+     - The complement gate's bootstrap grounded its capacitor before the gate was down.
+     - medium
+     - The capacitor is grounded by a NOR of the enable and the gate itself, so only once the gate is
+       down. The CDS bench prints the gain's distance from 1 (gain_error_pct, 0.002 to 0.09%).
+     - cds bench (gain_error_pct at every corner); the row that holds it is open in signoff/pending
+       (cds_gain_row).
+   * - R15
+     - The DAC's boosted gates put 1.75 to 1.9 V across lv gate oxide at 1.32 V.
+     - high
+     - Open: the bootstrap that follows the switch's own channel is not built.
+     - Row dac_lv_stress at ff_hot (open in signoff/pending).
+   * - R16
+     - C_R and C_L hold through switches at Vgs = 0 that leak about 1 nA per um at ff_hot.
+     - medium
+     - The clear switch, C_R's ground switch and the trim ground switches are thick-oxide, and the trim
+       ties are stacks of two; C_L's drift over 10 clocks at ff_hot fell from 6.3 to under 0.6 LSB.
+     - Row dac_hold at every corner.

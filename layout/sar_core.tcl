@@ -306,6 +306,11 @@ proc top_stack {net x y} {
     rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     via via6 $x $y 1.9 1.9
     rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    metal6_drop $net $x $y
+}
+
+# Stack from Metal6 down to a metal3 column that falls to the channel
+proc metal6_drop {net x y} {
     via via5 $x $y 0.62 0.62
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     via via4 $x $y 0.3 0.3
@@ -328,12 +333,7 @@ proc pump_cap {name x y top bottom} {
     pin $bottom $x [expr {$yb - 1.2}] down
     set xt [expr {$x + $half + 1.5}]
     rect metal6 [expr {$x + $half - 1.0}] [expr {$y - 1.0}] [expr {$xt + 1.0}] [expr {$y + 1.0}]
-    via via5 $xt $y 0.62 0.62
-    rect metal5 [expr {$xt - 0.5}] [expr {$y - 0.5}] [expr {$xt + 0.5}] [expr {$y + 0.5}]
-    via via4 $xt $y 0.3 0.3
-    rect metal4 [expr {$xt - 0.25}] [expr {$y - 0.25}] [expr {$xt + 0.25}] [expr {$y + 0.25}]
-    via via3 $xt $y 0.3 0.3
-    pin $top $xt [expr {$y + 0.15}] down
+    metal6_drop $top $xt $y
 }
 
 set balance_w 29.0  ;# wider needs slits

@@ -85,17 +85,20 @@ Two commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make frame` | Converts one frame at the typical corner (0.33 V on Inject, gain 1) and prints the code |
-| `make check` | The project's test command: the measurement tests, then `signoff run signoff/pulskip.toml`, then the open items |
+| `make check` | The project's test command: the measurement tests, then `signoff run` on signoff/pulskip.toml and signoff/sar_core.toml, then the open items |
 
-`make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing.
+`make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing, and `make
+layout` draws sar_core (build/layout/sar_core.gds) with Magic from layout/sar_core.tcl.
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`).
 It runs every bench of signoff/pulskip.toml at the corners of the specification, with fixed-seed
 mismatch where a row asks for samples, and holds each figure to its limit. Only a run whose last
 line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, signoff/pending. The configuration includes signoff/pulskip.limits.toml, an
-unchanged copy of the locked limits. Everything else the checks use is installed by `.ci/run`:
-Icarus Verilog and ngspice come with the design machines, pytest and numpy from PyPI.
+unchanged copy of the locked limits. A second configuration, signoff/sar_core.toml, checks the drawn
+core alone: DRC, LVS, extraction, its ratio on the extracted netlist at four corners, and a planted
+layout fault. Everything else the checks use is installed by `.ci/run`: Icarus Verilog, ngspice and
+Magic come with the design machines, pytest and numpy from PyPI.
 
 ## Repository
 
@@ -104,9 +107,10 @@ Icarus Verilog and ngspice come with the design machines, pytest and numpy from 
 | circuits/ | One hand-written subcircuit a block, and the analog top pulskip.spice with the controller's output buffers and estimated wire loads |
 | rtl/ | The conversion controller, and the wrapper with one input and one output vector for ngspice's d_cosim |
 | benches/ | Plain ngspice decks, one a bench, each printing its figures as `name = value` |
+| layout/ | The Magic script that draws sar_core, and its device tables |
 | measure/ | The line fit, the CDS-weighted noise integration and the loop-margin extraction, with tests in tests/ |
-| signoff/ | The sign-off configuration, the copied limits, and the open items |
-| doc/ | Design review, design notes |
+| signoff/ | The two sign-off configurations, the copied limits, and the open items |
+| doc/ | Design review, design notes, and a picture of the sar_core layout |
 
 ## Run time
 
