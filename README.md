@@ -22,16 +22,17 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 
 ## Results
 
-All figures below come from schematic simulations of the transistor-level blocks in ngspice
-(no layout is drawn yet), at the four corners of the specification: tt (1.2 V, 27 C), ss_cold
-(1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last whole
-`signoff run signoff/pulskip.toml` (`.ci/run` on a clean clone of the commit that starts the C_samp
-short from a falling-edge flip-flop). The worst corner is given.
+The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last
+whole run (`.ci/run` on a clean clone of the commit that starts the DAC hold deck after the bias
+settles), except those marked 'bench run', which come from `signoff sim` of the same deck at each
+corner before that run. The blocks and the channel are simulated from their schematics; the
+sar_core rows are on its extracted layout. The worst corner is given.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.81 LSB (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.2 uW (tt) | gain10 |
+| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.85 LSB (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.3 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
 | Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
@@ -41,42 +42,53 @@ short from a falling-edge flip-flop). The worst corner is given.
 | Gain-10 noise at IN, .noise estimate with CDS weighting plus kT/C | 110 uV | 105 uV (ff_hot) | noise |
 | Noise, stretch | 55 uV | missed, 105 uV | noise |
 | Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 2.29 ns (ss_cold) | comparator |
-| Comparator offset sigma at 0.05 V, 19 to 20 samples (own row, reported) | 3 mV budget | 4.3 mV (ff_hot), 3.5 mV (tt): over budget | comparator_offset |
-| Comparator offset sigma at 0.3 and 0.59 V (own rows, reported) | 3 mV budget | 3.6 mV (ff_hot): over budget; 2.5 mV at tt | comparator_offset |
-| V_ZERO (own rows) | 25 to 39.4 mV | 26.9 to 31.9 mV | cds |
-| Full-scale headroom below the top DAC level (own row) | 20 mV | 21.7 mV (ff_hot) | cds |
-| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.042 LSB (ss_cold) | cds |
-| C_samp track settling across the VP swing (own row) | 150 uV | 59 uV (ss_cold) | cds_track |
-| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | 0.20 LSB (ff_hot) | cds_droop |
-| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | missed, 0.37 LSB (ff_hot) | cds_droop |
-| DAC share settling at V_L = 0.45 V (own row) | 146 uV | 2.0 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.002 uV (ss_hot) | dac_timing |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 3.33% (ff_hot), all 80 runs | ratio |
-| Trim codes spare at the nearer end | 4 | 7 (ff_hot) | ratio |
-| Trim step, printed by the ratio bench (no row yet) | 0.15% of C_R | 0.132 to 0.135%, all 80 runs | ratio |
-| Channel at trim code 32: codes of four Inject levels rise (reported) | rising | rising at every corner | channel |
-| Channel at trim code 32: distance from the fitted line (reported) | 3 LSB | missed, 4.8 LSB (ss_cold), 3.2 LSB (ss_hot); 0.9 LSB at tt | channel |
-| One level above mid-scale in two frames (DR1, reported) | same code | same code at every corner | channel_repeat |
-| Gain-1 step at IN against the Inject line (reported) | 3 LSB | 0.86 LSB (tt) | channel_repeat |
-| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 12.4 LSB (tt), codes rising | channel_fast |
+| Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 4.47, 3.75 and 3.75 mV (ff_hot), 3.56 mV at 0.05 V (tt); 1.8 to 3.0 mV at ss_cold and ss_hot | comparator_offset |
+| Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | missed: 1 of 12 changed at ss_cold; no operating point at tt and ss_hot | comparator_share |
+| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 28.9 to 36.0 mV (bench runs) | cds |
+| Full-scale headroom below the top DAC level (own row) | 20 mV | 23.3 mV (ff_hot, bench run) | cds |
+| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.025 LSB (tt, bench run) | cds |
+| C_samp track settling across the VP swing (own row) | 150 uV | missed, 377 uV (ss_cold, bench run) | cds_track |
+| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.00 LSB (ff_hot, bench run) | cds_droop |
+| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.028 LSB (ff_hot, bench run) | cds_droop |
+| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 1.5% (ss_cold, bench run) | cds_startup |
+| DAC share settling at V_L = 0.45 V (own row) | 146 uV | 1.75 uV (ff_hot) | dac_timing |
+| DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.33 uV (ss_cold) | dac_timing |
+| DAC bit edge 5 ns either side of the retiming falling edge moves the level (own row) | at least 59 uV | 296175 uV (ff_hot) | dac_timing |
+| Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.25 ns (ff_hot) | dac_timing |
+| DAC hold: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.59 LSB (ff_hot) | dac_hold |
+| Largest gate voltage across an lv device of the DAC's boosters, ff_hot (own row) | 1.32 V | missed, 1.92 V | dac_hold |
+| Share level error from C_L/C_R's change over 0 to 0.6 V (own row) | 0.12 LSB | missed, 0.51 LSB (ss_cold) | dac_cl |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 2.05 to 2.90%, all 80 runs | ratio |
+| Trim codes spare at the nearer end, DAC schematic | 4 | 11 | ratio |
+| Trim step, printed by the ratio bench (no row yet) | 0.15% of C_R | 0.133 to 0.138%, all 80 runs | ratio |
+| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match | sar_core.toml |
+| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.23% (tt); best trim code 33 to 34, step 0.105 to 0.107% | sar_core.toml |
+| Channel at trim code 32: codes of four Inject levels rise | rising | rising at every corner | channel |
+| Channel at trim code 32: distance from the fitted line | 3 LSB | missed, 4.4 LSB (ss_cold), 3.5 LSB (ff_hot); 2.6 LSB at tt | channel |
+| One level above mid-scale in two frames (DR1) | same code | missed at ss_cold (732, then 733); same code at tt, ss_hot and ff_hot | channel_repeat |
+| Gain-1 step at IN against the Inject line | 3 LSB | 0.82 LSB (ss_cold) | channel_repeat |
+| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 11.5 LSB (tt), codes rising | channel_fast |
 
 At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
-to codes 147, 388, 632 and 873, and 0.4 V on Inject to 750 in two consecutive frames. One frame at
-tt (`make frame`, 0.33 V on Inject) gave code 632 in a bench run before the C_samp short was moved;
-the whole run does not include that deck, because no row uses it.
+to codes 136, 374, 620 and 860, and 0.4 V on Inject to 738 in two consecutive frames. The codes
+sit about 12 LSB below those of the run before, because C_T went from 45 to 25 fF once the CDS
+benches carried the comparator, which lowered V_ZERO.
 
 The rows not met, and the parts of the specification not built yet, are listed with their reasons
-in signoff/pending, which `make check` prints. The trim procedure, the real-number model, the
-controller's benches and flow, and the drawn core (sar_core) are not built yet. Until the trim
-procedure exists, the channel bench runs at trim code 32 and names its fit for that code, so the
-specification's linearity and monotonicity rows, which hold at the procedure's code, stay open.
-The power figure adds the controller's budgeted 10 uW, because d_cosim draws no current and the
-flow that would report the controller's power is not built yet; IBIAS comes from its own bench
-supply, and the macro's share of it is v(IBIAS) x IBIAS.
+in signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
+controller's benches and flow are not built yet, and the channel decks still simulate the DAC and
+comparator schematics, not the extracted sar_core. Until the trim procedure exists, the channel
+bench runs at trim code 32 and names its fit for that code, so the specification's linearity and
+monotonicity rows, which hold at the procedure's code, stay open. The power figure adds the
+controller's budgeted 10 uW, because d_cosim draws no current and the flow that would report the
+controller's power is not built yet; IBIAS comes from its own bench supply, and the macro's share
+of it is v(IBIAS) x IBIAS.
 
 The whole-channel decks and the ratio deck carry two pacing sources at bench level, which place
 time-step breakpoints around every clock edge. Without them ngspice stopped with 'timestep too
 small' at a clock edge (design notes).
+
+![sar_core layout](doc/sar_core.png)
 
 ## Use
 
@@ -114,9 +126,11 @@ Magic come with the design machines, pytest and numpy from PyPI.
 
 ## Run time
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, took 83.8
-minutes of wall time on 8 cores (5028 s), against the plan's budget of about 25 minutes. ngspice's
-analysis time per run in it, with all cores busy: channel (45 us, four frames after 32 clocks of
-warm-up) 2724 to 3022 s, gain10 2817 s, channel_fast 2442 s, channel_repeat (35 us) 1679 to 2061 s,
-ratio 41 to 81 s a sample (comparator_offset's deck, which runs from a .control section, prints no
-analysis time). On a 2-core machine the same run would take several hours.
+The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, took CIWALL
+minutes of wall time on 8 cores, against the plan's budget of about 25 minutes and the 84 minutes of
+the run before. ngspice's analysis time per run in it, with all cores busy: channel (45 us, four
+frames after 32 clocks of warm-up) 1782 to 2020 s, against 2724 to 3022 s before the 10 ns largest
+step; gain10 1839 s; channel_fast 1896 s; channel_repeat (35 us) 1394 to 1611 s; ratio 35 to 54 s a
+sample; the DAC benches 84 to 472 s a corner. The sar_core configuration (layout, DRC, LVS,
+extraction, the ratio at four corners and its layout fault) took about 6 minutes of it. On a
+2-core machine the same run would take several hours.
