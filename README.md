@@ -61,8 +61,8 @@ sar_core rows are on its extracted layout. The worst corner is given.
 | Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 2.05 to 2.90%, all 80 runs | ratio |
 | Trim codes spare at the nearer end, DAC schematic | 4 | 11 | ratio |
 | Trim step, printed by the ratio bench (no row yet) | 0.15% of C_R | 0.133 to 0.138%, all 80 runs | ratio |
-| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match | sar_core.toml |
-| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.23% (tt); best trim code 33 to 34, step 0.105 to 0.107% | sar_core.toml |
+| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match (own run of sar_core.toml) | sar_core.toml |
+| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.23% (tt); best trim code 33 to 34, step 0.105 to 0.107% (own run of sar_core.toml) | sar_core.toml |
 | Channel at trim code 32: codes of four Inject levels rise | rising | rising at every corner | channel |
 | Channel at trim code 32: distance from the fitted line | 3 LSB | missed, 4.4 LSB (ss_cold), 3.5 LSB (ff_hot); 2.6 LSB at tt | channel |
 | One level above mid-scale in two frames (DR1) | same code | missed at ss_cold (732, then 733); same code at tt, ss_hot and ff_hot | channel_repeat |
@@ -126,11 +126,13 @@ Magic come with the design machines, pytest and numpy from PyPI.
 
 ## Run time
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, took CIWALL
-minutes of wall time on 8 cores, against the plan's budget of about 25 minutes and the 84 minutes of
-the run before. ngspice's analysis time per run in it, with all cores busy: channel (45 us, four
+The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, had not ended
+when this was written: after 65 minutes on 8 cores it had finished every bench of
+signoff/pulskip.toml but the CDS benches, and the planted faults and signoff/sar_core.toml were still
+to run. That is against the plan's budget of about 25 minutes and the 84 minutes of the run before.
+ngspice's analysis time per run in it, with all cores busy: channel (45 us, four
 frames after 32 clocks of warm-up) 1782 to 2020 s, against 2724 to 3022 s before the 10 ns largest
 step; gain10 1839 s; channel_fast 1896 s; channel_repeat (35 us) 1394 to 1611 s; ratio 35 to 54 s a
 sample; the DAC benches 84 to 472 s a corner. The sar_core configuration (layout, DRC, LVS,
-extraction, the ratio at four corners and its layout fault) took about 6 minutes of it. On a
-2-core machine the same run would take several hours.
+extraction, the ratio at four corners and its layout fault) took 6 minutes with two jobs in a run
+of its own. On a 2-core machine the same run would take several hours.
