@@ -6,7 +6,7 @@ PYTHON ?= python3
 RTL := rtl/pulskip_ctrl.sv rtl/pulskip_ctrl_cosim.sv
 CONTROLLER := $(BUILD)/rtl/pulskip_ctrl.vvp
 
-.PHONY: all rtl layout test signoff frame bench clean
+.PHONY: all rtl layout picture test signoff frame bench clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ $(LAYOUT): layout/sar_core.tcl layout/dac_devices.tcl layout/comparator_devices.
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sar_core.tcl < /dev/null > magic.log 2>&1
 	test -s $@
 
+# Picture of the drawn core for the README; doc/sar_core.png is committed and made by this target
+PYTHON_EXE ?= python3
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/sar_core.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -35,13 +40,20 @@ signoff: rtl layout
 	signoff run signoff/pulskip.toml
 	signoff run signoff/sar_core.toml
 
+# Crossing corners that the sign-off leaves out, run by hand (doc/corners.rst); check never runs them
+CROSSINGS := ff_hot_low,ss_cold_typ,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := termination preamp_step preamp_loop cds comparator ratio
+.PHONY: crossings
+crossings: layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out $(BUILD)/crossings
+
 # One frame at the typical corner; prints the code
-frame: rtl
+frame: rtl layout
 	signoff sim signoff/pulskip.toml frame --corner tt
 
 # One bench at one corner while designing, as in: make bench BENCH=ratio CORNER=ss_cold
 CORNER ?= tt
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/pulskip.toml $(BENCH) --corner $(CORNER)
 
 clean:

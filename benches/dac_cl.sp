@@ -1,6 +1,5 @@
-DAC capacitance: C_L with its comparator and C_R against the level, trim code 32
-.include ../circuits/dac.spice
-.include ../circuits/comparator.spice
+DAC capacitance on the drawn core: C_L with its comparator and C_R against the level, trim code 32
+.include ../circuits/sar_core.spice
 .include ../circuits/termination.spice
 
 * rshunt (1 TOhm from every node to ground) lets the operating points converge at ss_cold; it adds
@@ -24,20 +23,13 @@ Xterm term ibias nbias vdd 0 termination
 Vclk clk 0 {vdd}
 Vlow low 0 0
 Vtrim5 trim5 0 {vdd}
-Vdone done_bare 0 0
 
-* DAC WITH ITS COMPARATOR, AND A BARE TWIN
-* The comparator's other input sits at the level, as at a decision near balance. Each DAC's nodes
-* are driven together, so the off share switch between C_R and C_L carries no current.
-Xdac vref lvl clk low low low low low done trim5 low low low low low vdd 0 dac
-Xcomp held lvl clk low decision done nbias vdd 0 comparator
-Xbare vref lvl_bare clk low low low low low done_bare trim5 low low low low low vdd 0 dac
-Cwire lvl 0 4f
-Cwire_bare lvl_bare 0 4f
+* DRAWN CORE
+* The comparator's other input sits at the level, as at a decision near balance. C_R and C_L are
+* driven together, so the off share switch between them carries no current.
+Xcore held lvl vref clk low low low low low decision done trim5 low low low low low nbias vdd 0 sar_core
 Vl lvl 0 dc 0.3 ac 1
-Vlb lvl_bare 0 dc 0.3 ac 1
-Vr xdac.rtop 0 dc 0.3 ac 1
-Vrb xbare.rtop 0 dc 0.3 ac 1
+Vr xcore.xdac.rtop 0 dc 0.3 ac 1
 Vheld held 0 dc 0.3
 
 .control
@@ -49,23 +41,17 @@ let ratio_high = 0
 foreach mv 0 50 100 150 200 250 300 350 400 450 500 550 600
   let v = $mv/1000
   alter vl dc = v
-  alter vlb dc = v
   alter vr dc = v
-  alter vrb dc = v
   alter vheld dc = v
   ac lin 1 1meg 1meg
   let cl = -imag(i(vl))/w
   let cr = -imag(i(vr))/w
-  let cbare = -imag(i(vlb))/w
   let ratio = cl/cr
-  let ccomp = cl - cbare
   let cl_ff = 1e15*cl
   let cr_ff = 1e15*cr
-  let ccomp_ff = 1e15*ccomp
   let ratio_v = ratio
   echo "cl_$mv = $&cl_ff"
   echo "cr_$mv = $&cr_ff"
-  echo "ccomp_$mv = $&ccomp_ff"
   echo "ratio_$mv = $&ratio_v"
   if cl_ff < cl_low
     let cl_low = cl_ff

@@ -1,6 +1,5 @@
 DAC hold: drift of C_L and C_R over 10 clocks with every switch off, at 0.05, 0.3 and 0.55 V
-.include ../circuits/dac.spice
-.include ../circuits/comparator.spice
+.include ../circuits/sar_core.spice
 .include ../circuits/termination.spice
 
 .param tclk=156.25n
@@ -56,17 +55,11 @@ Xb4 bit_low bit_low_src vdd 0 sg13g2_buf_1
 Xb5 bit_mid bit_mid_src vdd 0 sg13g2_buf_1
 Xb6 bit_high bit_high_src vdd 0 sg13g2_buf_1
 
-* THREE DACS, EACH LOADED BY A COMPARATOR
-Xlow vref out_low clk bit_low charge share clear en done_low vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xmid vref out_mid clk bit_mid charge share clear en done_mid vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xhigh vref out_high clk bit_high charge share clear en done_high vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xcomp_low held out_low clk en decision_low done_low nbias vdd 0 comparator
-Xcomp_mid held out_mid clk en decision_mid done_mid nbias vdd 0 comparator
-Xcomp_high held out_high clk en decision_high done_high nbias vdd 0 comparator
+* THREE DRAWN CORES
+Xlow held out_low vref clk bit_low charge share clear en decision_low done_low vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xmid held out_mid vref clk bit_mid charge share clear en decision_mid done_mid vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xhigh held out_high vref clk bit_high charge share clear en decision_high done_high vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
 Vheld held 0 0.3
-Cwire_low out_low 0 4f
-Cwire_mid out_mid 0 4f
-Cwire_high out_high 0 4f
 
 * MEASURES
 .param thold={t0+7*tclk}
@@ -77,12 +70,12 @@ Cwire_high out_high 0 4f
 .meas tran vl_low_end find v(out_low) at={tend}
 .meas tran vl_mid_end find v(out_mid) at={tend}
 .meas tran vl_high_end find v(out_high) at={tend}
-.meas tran vr_low find v(xlow.rtop) at={thold}
-.meas tran vr_mid find v(xmid.rtop) at={thold}
-.meas tran vr_high find v(xhigh.rtop) at={thold}
-.meas tran vr_low_end find v(xlow.rtop) at={tend}
-.meas tran vr_mid_end find v(xmid.rtop) at={tend}
-.meas tran vr_high_end find v(xhigh.rtop) at={tend}
+.meas tran vr_low find v(xlow.xdac.rtop) at={thold}
+.meas tran vr_mid find v(xmid.xdac.rtop) at={thold}
+.meas tran vr_high find v(xhigh.xdac.rtop) at={thold}
+.meas tran vr_low_end find v(xlow.xdac.rtop) at={tend}
+.meas tran vr_mid_end find v(xmid.xdac.rtop) at={tend}
+.meas tran vr_high_end find v(xhigh.xdac.rtop) at={tend}
 .meas tran drift_l_low_lsb param='(vl_low_end-vl_low)/lsb'
 .meas tran drift_l_mid_lsb param='(vl_mid_end-vl_mid)/lsb'
 .meas tran drift_l_high_lsb param='(vl_high_end-vl_high)/lsb'
@@ -94,44 +87,44 @@ Cwire_high out_high 0 4f
 * LV OXIDE STRESS
 * Largest gate-to-source or gate-to-drain voltage of the share switch in each DAC and of every lv device
 * in the first DAC's two boosters, from t0 on
-.meas tran stress_0 max par('abs(v(xlow.gsh)-v(xlow.rtop))') from={t0}
-.meas tran stress_1 max par('abs(v(xlow.gsh)-v(out_low))') from={t0}
-.meas tran stress_2 max par('abs(v(xmid.gsh)-v(xmid.rtop))') from={t0}
-.meas tran stress_3 max par('abs(v(xmid.gsh)-v(out_mid))') from={t0}
-.meas tran stress_4 max par('abs(v(xhigh.gsh)-v(xhigh.rtop))') from={t0}
-.meas tran stress_5 max par('abs(v(xhigh.gsh)-v(out_high))') from={t0}
-.meas tran stress_6 max par('abs(v(xlow.ghi)-v(xlow.xghi.ct))') from={t0}
-.meas tran stress_7 max par('abs(v(xlow.ghi)-v(vdd))') from={t0}
-.meas tran stress_8 max par('abs(v(xlow.hi_onb)-v(xlow.ghi))') from={t0}
-.meas tran stress_9 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.ct))') from={t0}
-.meas tran stress_10 max par('abs(v(xlow.ghi)-v(xlow.xghi.cb))') from={t0}
-.meas tran stress_11 max par('abs(v(xlow.ghi)-v(vref))') from={t0}
-.meas tran stress_12 max par('abs(v(xlow.xghi.gl)-v(xlow.xghi.cb))') from={t0}
-.meas tran stress_13 max par('abs(v(xlow.xghi.gl)-0)') from={t0}
-.meas tran stress_14 max par('abs(v(xlow.ghi)-v(xlow.xghi.gl))') from={t0}
-.meas tran stress_15 max par('abs(v(xlow.ghi)-0)') from={t0}
-.meas tran stress_16 max par('abs(v(vdd)-v(xlow.ghi))') from={t0}
-.meas tran stress_17 max par('abs(v(vdd)-v(xlow.xghi.gx))') from={t0}
-.meas tran stress_18 max par('abs(v(xlow.hi_onb)-v(xlow.xghi.gx))') from={t0}
-.meas tran stress_19 max par('abs(v(xlow.hi_onb)-0)') from={t0}
-.meas tran stress_20 max par('abs(v(xlow.gsh)-v(xlow.xgsh.ct))') from={t0}
-.meas tran stress_21 max par('abs(v(xlow.gsh)-v(vdd))') from={t0}
-.meas tran stress_22 max par('abs(v(xlow.share_onb)-v(xlow.gsh))') from={t0}
-.meas tran stress_23 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.ct))') from={t0}
-.meas tran stress_24 max par('abs(v(xlow.gsh)-v(xlow.xgsh.cb))') from={t0}
-.meas tran stress_25 max par('abs(v(xlow.gsh)-v(vref))') from={t0}
-.meas tran stress_26 max par('abs(v(xlow.xgsh.gl)-v(xlow.xgsh.cb))') from={t0}
-.meas tran stress_27 max par('abs(v(xlow.xgsh.gl)-0)') from={t0}
-.meas tran stress_28 max par('abs(v(xlow.gsh)-v(xlow.xgsh.gl))') from={t0}
-.meas tran stress_29 max par('abs(v(xlow.gsh)-0)') from={t0}
-.meas tran stress_30 max par('abs(v(vdd)-v(xlow.gsh))') from={t0}
-.meas tran stress_31 max par('abs(v(vdd)-v(xlow.xgsh.gx))') from={t0}
-.meas tran stress_32 max par('abs(v(xlow.share_onb)-v(xlow.xgsh.gx))') from={t0}
-.meas tran stress_33 max par('abs(v(xlow.share_onb)-0)') from={t0}
+.meas tran stress_0 max par('abs(v(xlow.xdac.gsh)-v(xlow.xdac.rtop))') from={t0}
+.meas tran stress_1 max par('abs(v(xlow.xdac.gsh)-v(out_low))') from={t0}
+.meas tran stress_2 max par('abs(v(xmid.xdac.gsh)-v(xmid.xdac.rtop))') from={t0}
+.meas tran stress_3 max par('abs(v(xmid.xdac.gsh)-v(out_mid))') from={t0}
+.meas tran stress_4 max par('abs(v(xhigh.xdac.gsh)-v(xhigh.xdac.rtop))') from={t0}
+.meas tran stress_5 max par('abs(v(xhigh.xdac.gsh)-v(out_high))') from={t0}
+.meas tran stress_6 max par('abs(v(xlow.xdac.ghi)-v(xlow.xdac.xghi.ct))') from={t0}
+.meas tran stress_7 max par('abs(v(xlow.xdac.ghi)-v(vdd))') from={t0}
+.meas tran stress_8 max par('abs(v(xlow.xdac.hi_onb)-v(xlow.xdac.ghi))') from={t0}
+.meas tran stress_9 max par('abs(v(xlow.xdac.hi_onb)-v(xlow.xdac.xghi.ct))') from={t0}
+.meas tran stress_10 max par('abs(v(xlow.xdac.ghi)-v(xlow.xdac.xghi.cb))') from={t0}
+.meas tran stress_11 max par('abs(v(xlow.xdac.ghi)-v(vref))') from={t0}
+.meas tran stress_12 max par('abs(v(xlow.xdac.xghi.gl)-v(xlow.xdac.xghi.cb))') from={t0}
+.meas tran stress_13 max par('abs(v(xlow.xdac.xghi.gl)-0)') from={t0}
+.meas tran stress_14 max par('abs(v(xlow.xdac.ghi)-v(xlow.xdac.xghi.gl))') from={t0}
+.meas tran stress_15 max par('abs(v(xlow.xdac.ghi)-0)') from={t0}
+.meas tran stress_16 max par('abs(v(vdd)-v(xlow.xdac.ghi))') from={t0}
+.meas tran stress_17 max par('abs(v(vdd)-v(xlow.xdac.xghi.gx))') from={t0}
+.meas tran stress_18 max par('abs(v(xlow.xdac.hi_onb)-v(xlow.xdac.xghi.gx))') from={t0}
+.meas tran stress_19 max par('abs(v(xlow.xdac.hi_onb)-0)') from={t0}
+.meas tran stress_20 max par('abs(v(xlow.xdac.gsh)-v(xlow.xdac.xgsh.ct))') from={t0}
+.meas tran stress_21 max par('abs(v(xlow.xdac.gsh)-v(vdd))') from={t0}
+.meas tran stress_22 max par('abs(v(xlow.xdac.share_onb)-v(xlow.xdac.gsh))') from={t0}
+.meas tran stress_23 max par('abs(v(xlow.xdac.share_onb)-v(xlow.xdac.xgsh.ct))') from={t0}
+.meas tran stress_24 max par('abs(v(xlow.xdac.gsh)-v(xlow.xdac.xgsh.cb))') from={t0}
+.meas tran stress_25 max par('abs(v(xlow.xdac.gsh)-v(vref))') from={t0}
+.meas tran stress_26 max par('abs(v(xlow.xdac.xgsh.gl)-v(xlow.xdac.xgsh.cb))') from={t0}
+.meas tran stress_27 max par('abs(v(xlow.xdac.xgsh.gl)-0)') from={t0}
+.meas tran stress_28 max par('abs(v(xlow.xdac.gsh)-v(xlow.xdac.xgsh.gl))') from={t0}
+.meas tran stress_29 max par('abs(v(xlow.xdac.gsh)-0)') from={t0}
+.meas tran stress_30 max par('abs(v(vdd)-v(xlow.xdac.gsh))') from={t0}
+.meas tran stress_31 max par('abs(v(vdd)-v(xlow.xdac.xgsh.gx))') from={t0}
+.meas tran stress_32 max par('abs(v(xlow.xdac.share_onb)-v(xlow.xdac.xgsh.gx))') from={t0}
+.meas tran stress_33 max par('abs(v(xlow.xdac.share_onb)-0)') from={t0}
 .meas tran lv_stress_v param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(stress_0,stress_1),stress_2),stress_3),stress_4),stress_5),stress_6),stress_7),stress_8),stress_9),stress_10),stress_11),stress_12),stress_13),stress_14),stress_15),stress_16),stress_17),stress_18),stress_19),stress_20),stress_21),stress_22),stress_23),stress_24),stress_25),stress_26),stress_27),stress_28),stress_29),stress_30),stress_31),stress_32),stress_33)'
 
-.save v(out_low) v(out_mid) v(out_high) v(xlow.rtop) v(xmid.rtop) v(xhigh.rtop)
-.save v(vdd) v(vref) v(xhigh.gsh) v(xlow.ghi) v(xlow.gsh) v(xlow.hi_onb) v(xlow.share_onb) v(xlow.xghi.cb) v(xlow.xghi.ct) v(xlow.xghi.gl) v(xlow.xghi.gx) v(xlow.xgsh.cb) v(xlow.xgsh.ct) v(xlow.xgsh.gl) v(xlow.xgsh.gx) v(xmid.gsh)
+.save v(out_low) v(out_mid) v(out_high) v(xlow.xdac.rtop) v(xmid.xdac.rtop) v(xhigh.xdac.rtop)
+.save v(vdd) v(vref) v(xhigh.xdac.gsh) v(xlow.xdac.ghi) v(xlow.xdac.gsh) v(xlow.xdac.hi_onb) v(xlow.xdac.share_onb) v(xlow.xdac.xghi.cb) v(xlow.xdac.xghi.ct) v(xlow.xdac.xghi.gl) v(xlow.xdac.xghi.gx) v(xlow.xdac.xgsh.cb) v(xlow.xdac.xgsh.ct) v(xlow.xdac.xgsh.gl) v(xlow.xdac.xgsh.gx) v(xmid.xdac.gsh)
 * With the thick-oxide switches and 150 fF pumps the operating point failed at tt and ss_hot
 .tran 1n {tend+10n} uic
 .end

@@ -1,6 +1,5 @@
 DAC timing: share settling at V_L = 0.45 V, and bit edges 5 ns either side of the clock edges
-.include ../circuits/dac.spice
-.include ../circuits/comparator.spice
+.include ../circuits/sar_core.spice
 .include ../circuits/termination.spice
 
 .param tclk=156.25n
@@ -19,7 +18,7 @@ Xterm term ibias nbias vdd 0 termination
 
 * CLOCK
 Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
-Xclk clk clk_src vdd 0 sg13g2_inv_1
+Xclk clk clk_src vdd 0 sg13g2_inv_4
 
 * PACING
 * Breakpoints around the instant where Xclk switches, as in the ratio bench
@@ -39,9 +38,9 @@ Rpace_late pace_late 0 1k
 Vclear clear_src 0 pwl(0 {vdd} {tclk+2n} {vdd} {tclk+2.1n} 0)
 Vcharge charge_src 0 pwl(0 {vdd} {3*tclk+2n} {vdd} {3*tclk+2.1n} 0)
 Vshare share_src 0 pwl(0 {vdd} {3*tclk+2n} {vdd} {3*tclk+2.1n} 0)
-* CLK, with four DACs and comparators on it, crosses about 0.9 ns (rising) and 1.5 ns (falling) after
-* a lightly loaded gate on the same edge, so the bit edges start that much later
-.param tload_rise=0.9n tload_fall=1.5n
+* CLK, with four drawn cores on an inv_4, crosses later than a lightly loaded gate on the same edge, so
+* the bit edges start later too; these delays centre the crossings' spread over the four corners
+.param tload_rise=1.4n tload_fall=1.2n
 Vbit_early bit_early_src 0 pwl(0 {vdd} {2*tclk-5n+tload_rise} {vdd} {2*tclk+15n+tload_rise} 0)
 Vbit_late bit_late_src 0 pwl(0 {vdd} {2*tclk+5n+tload_rise} {vdd} {2*tclk+25n+tload_rise} 0)
 Vbit_before bit_before_src 0 pwl(0 0 {2.5*tclk-5n+tload_fall} 0 {2.5*tclk+15n+tload_fall} {vdd})
@@ -57,20 +56,12 @@ Ven en 0 0
 Vtrim5 trim5 0 {vdd}
 Vtrim_lo trim_lo 0 0
 
-* FOUR DACS, EACH LOADED BY A COMPARATOR
-Xearly vref out_early clk bit_early charge share clear en done_early vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xlate vref out_late clk bit_late charge share clear en done_late vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xbefore vref out_before clk bit_before charge share clear en done_before vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xafter vref out_after clk bit_after charge share clear en done_after vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xcomp_early held out_early clk en decision_early done_early nbias vdd 0 comparator
-Xcomp_late held out_late clk en decision_late done_late nbias vdd 0 comparator
-Xcomp_before held out_before clk en decision_before done_before nbias vdd 0 comparator
-Xcomp_after held out_after clk en decision_after done_after nbias vdd 0 comparator
+* FOUR DRAWN CORES
+Xearly held out_early vref clk bit_early charge share clear en decision_early done_early vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xlate held out_late vref clk bit_late charge share clear en decision_late done_late vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xbefore held out_before vref clk bit_before charge share clear en decision_before done_before vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xafter held out_after vref clk bit_after charge share clear en decision_after done_after vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
 Vheld held 0 0.3
-Cwire_early out_early 0 4f
-Cwire_late out_late 0 4f
-Cwire_before out_before 0 4f
-Cwire_after out_after 0 4f
 
 * MEASURES
 .meas tran clk_rise2 when v(clk)={vdd/2} rise=1 td={2*tclk}
@@ -82,7 +73,7 @@ Cwire_after out_after 0 4f
 .meas tran bit_margin_ns param='1e9*min(min(clk_rise2-edge_early,edge_late-clk_rise2),min(clk_fall2-edge_before,edge_after-clk_fall2))'
 .meas tran vl_early_1 find v(out_early) at={2.5*tclk-1n}
 .meas tran vl_late_1 find v(out_late) at={2.5*tclk-1n}
-.meas tran vr_late_1 find v(xlate.rtop) at={2.5*tclk-1n}
+.meas tran vr_late_1 find v(xlate.xdac.rtop) at={2.5*tclk-1n}
 .meas tran vl_early_2 find v(out_early) at={3.5*tclk-1n}
 .meas tran vl_late_2 find v(out_late) at={3.5*tclk-1n}
 .meas tran vl_before_2 find v(out_before) at={3.5*tclk-1n}
@@ -91,7 +82,7 @@ Cwire_after out_after 0 4f
 .meas tran retime_shift_uv param='1e6*max(abs(vl_early_1-vl_late_1),abs(vl_early_2-vl_late_2))'
 .meas tran capture_shift_uv param='1e6*abs(vl_before_2-vl_after_2)'
 
-.save v(clk) v(bit_early) v(bit_late) v(bit_before) v(bit_after) v(out_early) v(out_late) v(out_before) v(out_after) v(xlate.rtop)
+.save v(clk) v(bit_early) v(bit_late) v(bit_before) v(bit_after) v(out_early) v(out_late) v(out_before) v(out_after) v(xlate.xdac.rtop)
 * With the hv switches, four DACs found no operating point at tt or ss_cold (gmin and source stepping
 * and the transient fallback all stopped), so the run starts from zero volts; the DACs are cleared and
 * charged in clocks 0 and 1, before anything is measured

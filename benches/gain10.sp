@@ -2,8 +2,9 @@ pulskip at gain 10: four sensor steps 1.1 mV apart at IN, and the power over who
 .include ../circuits/pulskip.spice
 .param tclk=156.25n
 .param gain_level={vdd}
-* The ratio bench puts the best trim code at 11 at tt (nominal, no mismatch); at code 32 the 2.8%
-* ratio error leaves about 7 LSB of DNL at the carry into code 256, inside these four levels
+* The DAC schematic's best trim code is 11 at tt (nominal, no mismatch; the ratio bench now runs on
+* the drawn core, whose best code is 34); at code 32 the 2.8% ratio error leaves about 7 LSB of DNL
+* at the carry into code 256, inside these four levels
 .param trim_code=11
 .param vinj=0.6 inject1=0 inject2=0 inject3=0 inject4=0 inject5=0 inject6=0 inject7=0
 * The follower passes about 0.84 of its gate step, so these give about 10.1 to 13.4 mV at IN

@@ -1,13 +1,12 @@
-DAC ratio: C_L against C_R at trim codes 0, 32 and 63, untrimmed error, trim step and spare codes
-.include ../circuits/dac.spice
-.include ../circuits/comparator.spice
+DAC ratio on the drawn core: C_L against C_R at trim codes 0, 32 and 63, untrimmed error, trim step and spare codes
+.include ../circuits/sar_core.spice
 .include ../circuits/termination.spice
 
 .param tclk=156.25n
 .param tw={3*tclk}
-* With the DAC's thick-oxide ground switches and larger pumps the operating point failed at tt, with
-* rshunt or without (gmin and source stepping and the transient fallback all stopped). The deck
-* starts from zero (uic); window 0 charges every node before the measured windows.
+* The extracted core has no operating point at tt and ss_cold: gmin and source stepping fail, and
+* the transient fallback stops at vref on a step too small, with rshunt or without. The deck starts
+* from zero (uic); window 0 charges every node before the measured windows.
 .options method=gear reltol=1e-4
 
 * SUPPLIES, REFERENCE AND BIAS
@@ -26,12 +25,17 @@ Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
 Xclk clk clk_src vdd 0 sg13g2_inv_1
 
 * PACING
-* Breakpoints every 0.4 ns from 0.4 ns before to 2.4 ns after the instant where Xclk switches, 10 ns
-* into each 20 ns source edge, so that no step spans it (see the channel decks)
+* Breakpoints every 0.4 ns from 9.6 to 15.6 ns into each 20 ns source edge, so that no step spans the
+* switching of Xclk and the DAC's local clocks (see the channel decks). Xclk crosses about 10 ns into
+* the edge at tt and 13.6 to 13.8 ns at ss and -40 C, and the local clocks follow by up to 3 ns.
 Vpace_early pace_early 0 pulse(0 1 9.6n 0.4n 0.4n 0.4n {tclk/2})
 Rpace_early pace_early 0 1k
 Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
 Rpace_late pace_late 0 1k
+Vpace_cold pace_cold 0 pulse(0 1 12.8n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_cold pace_cold 0 1k
+Vpace_tail pace_tail 0 pulse(0 1 14.4n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_tail pace_tail 0 1k
 
 * CONTROLS
 * Each window of three clocks clears C_L and charges C_R, charges C_R to the window's bit, then shares.
@@ -56,20 +60,18 @@ Rt2 trim_low trim2 1k
 Rt1 trim_low trim1 1k
 Rt0 trim_low trim0 1k
 
-* DAC LOADED BY THE COMPARATOR
-Xdac vref out clk bit charge share clear en done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 dac
-Xcomp held out clk en decision done nbias vdd 0 comparator
+* DRAWN CORE
+Xcore held out vref clk bit charge share clear en decision done trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd 0 sar_core
 Vheld held 0 0.3
-Cwire out 0 4f
 
 * MEASURES
 * C_R's level at the end of its charge phase, C_L's at the end of the share
 .meas tran offset find v(out) at={0*tw+2.5*tclk-1n}
-.meas tran vr_0 find v(xdac.rtop) at={1*tw+2*tclk-1n}
+.meas tran vr_0 find v(xcore.xdac.rtop) at={1*tw+2*tclk-1n}
 .meas tran vl_0 find v(out) at={1*tw+2.5*tclk-1n}
-.meas tran vr_32 find v(xdac.rtop) at={2*tw+2*tclk-1n}
+.meas tran vr_32 find v(xcore.xdac.rtop) at={2*tw+2*tclk-1n}
 .meas tran vl_32 find v(out) at={2*tw+2.5*tclk-1n}
-.meas tran vr_63 find v(xdac.rtop) at={3*tw+2*tclk-1n}
+.meas tran vr_63 find v(xcore.xdac.rtop) at={3*tw+2*tclk-1n}
 .meas tran vl_63 find v(out) at={3*tw+2.5*tclk-1n}
 .meas tran ratio_0 param='vr_0/(vl_0-offset)-1'
 .meas tran ratio_32 param='vr_32/(vl_32-offset)-1'
@@ -81,6 +83,6 @@ Cwire out 0 4f
 .meas tran spare_codes param='min(best_code,63-best_code)'
 .meas tran share_offset_mv param='1000*offset'
 
-.save v(out) v(xdac.rtop)
+.save v(out) v(xcore.xdac.rtop)
 .tran 1n 1.885u uic
 .end

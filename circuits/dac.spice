@@ -35,7 +35,11 @@ Xq q qb vdd vss sg13g2_inv_1
 * CLK arrives with edges of a few ns; the flip-flops take sharp local copies so that they never run through
 Xclkb clkb clk vdd vss sg13g2_inv_1
 Xclkl clkl clkb vdd vss sg13g2_inv_1
-Xclkd clkd clk vdd vss sg13g2_dlygate4sd1_1
+* The phases open on the flip-flops' own clock delayed by about 1 ns, after the retimed controls have
+* settled. A delay cell on CLK itself switched before clkb on the drawn core, and the VREF phase then
+* opened for 0.6 ns on the old bit at the falling edge.
+Xclkd1 clkd1 clkl vdd vss sg13g2_dlygate4sd3_1
+Xclkd clkd clkd1 vdd vss sg13g2_dlygate4sd3_1
 Xclkdb clkdb clkd vdd vss sg13g2_inv_1
 Xbit bit_r bit_rb bit clkl clkb vdd vss dac_flop
 Xcharge charge_r charge_rb charge clkl clkb vdd vss dac_flop

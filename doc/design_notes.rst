@@ -39,6 +39,16 @@ Preamplifier
   gain 1. 150 fF with 1.5 uA tails recover in time.
 - The boosters were 42% of the output noise. A moderate-inversion PMOS input pair and long
   strong-inversion NMOS loads brought that down.
+- Open: the preamp benches load VP with 0.85 pF and feed V_RST from a stiff source. A working copy
+  of preamp_loop, preamp_step and noise with the CDS itself on VP (its ladder, and the comparator on
+  the held node, in reset, pre-sample and sample) found a load several times lighter. The gain-1
+  crossover rose from 4.7 to 8.1 MHz at tt, and the CDS-weighted noise rose to 112.5 to 124.0 uV
+  over the four corners against 110 uV. A 0.6 pF MIM from the preamp output to VSS gave 87.0 uV at
+  tt and 94.1 uV at ff_hot in that copy. At gain 10 VP still moved by 1.17 mV (tt) and 0.81 mV
+  (ff_hot) between 600 ns and 3.6 us after a full-range step, against 83 uV with the old load. The
+  V_RST kick through C_pre (134 mV) is not the cause, since a separate ladder for the preamp left
+  the figure unchanged, and the cause is not found. Those benches are not in the tree yet
+  (signoff/pending, review_preamp_load).
 
 CDS and comparator
 ------------------
@@ -189,6 +199,14 @@ DAC
   21 fF of wiring against its 50 fF capacitor, and the hv device needs the whole boost. The VREF
   switch is lv again. It leaks into C_R only at low levels, where C_R's ground switch leaked out of
   it before.
+- On the drawn core, the delay cell that opened the charge phases took CLK itself, and it switched
+  before clkb, whose net carries the five flip-flops and three phase gates. At the falling edge that
+  retimed charge to 0 after a 1 bit, the VREF phase opened for 0.6 ns on the old bit, C_R rose from
+  the shared 0.300 V to 0.336 V, and C_L, whose share switch was still turning off, moved by 0.3 mV
+  (dac_hold at tt on the extracted core, one core of the three, waveforms read from a direct ngspice
+  run). The phases now open on the flip-flops' own clock (clkl) delayed by two dlygate4sd3 cells,
+  about 1 ns, after the retimed controls have settled. After the same share C_R then holds 0.29835 V
+  and C_L 0.29829 V (dac_hold at tt, extracted), and the drawn core still passes DRC and LVS.
 
 Layout
 ------
@@ -249,6 +267,11 @@ Layout
 - After the pump capacitor grew, the gsh pump's bottom-plate column fell where the vdd well's tie
   was placed. The tie moved left, and its well came within 0.4 um of the boosted well (NW.b). The
   vdd well group now starts 5 um after the boosted one.
+- Open: on the drawn core the channel decks converted the four Inject levels to codes 0, 247, 564
+  and 807 at tt and 55, 259, 593 and 830 at ss_hot (at the ratio bench's best codes, 34 at both),
+  against 136, 374, 620 and 860 on the schematics, and to 0 at every level at ff_hot (bench runs,
+  extracted core). The DAC benches on the same core pass, but the comparator has not been
+  simulated alone on it, and the cause is not isolated. The channel decks keep the schematics.
 
 Benches
 -------
@@ -358,3 +381,18 @@ Benches
 
 - With a .control section, ngspice evaluated the decks' .meas lines twice, and every 'param' measure
   failed on the second pass. The decks run their analysis with .tran and no .control section.
+
+- The ratio bench stopped with 'timestep too small' in 3 of 40 mismatch runs at ss, 1.08 V and
+  -40 C with typical and bcs passives (crossing corners in doc/corners.rst), each 13.39 ns into a
+  clock source edge. Its pacing breakpoints ended 12.4 ns into the edge, while the clock inverter
+  crossed half the supply at 13.6 to 13.8 ns there and the DAC's local clocks followed up to
+  16.5 ns. A third pacing source (12.8 to 14.0 ns) let all three runs finish in scratch copies. The
+  bench now paces from 9.6 to 15.6 ns into each edge with four sources.
+- The CDS start-up deck stopped at ss_cold in a whole run ('timestep too small' at 5.47 us, 0.6 ns
+  after a clock edge), because it had no pacing sources. With them, as in the channel decks, the
+  rail lies 2.25% from its settled level after 32 clocks at ss_cold (cds_startup).
+- On the drawn core, the four cores of the DAC timing deck slowed the clock inverter's edges, and
+  the rising CLK crossing came 2.5 ns later than before, 2.56 ns from a bit edge at tt against the
+  4 ns that dac_bit_edges asks. The deck's clock inverter is now an inv_4, and the bit edges' delays
+  centre the crossings' spread over the four corners (4.31 to 4.77 ns of margin, dac_timing on the
+  extracted core).

@@ -65,7 +65,8 @@ in signoff/pending with their reasons.
      - The Magic generator's 2 x 2 um minimum MIM gives a 0.41% trim step.
      - high
      - The trim unit is the DRC-minimum MIM (1.14 x 1.145 um) and U about 345 fF.
-     - Ratio bench (step_pct, row dac_ratio_spare); the drawn trim unit waits for sar_core's layout.
+     - Row trim_step (0.15% of C_R) and row dac_ratio_spare, from the ratio bench on the extracted
+       sar_core at every corner with 20 mismatch samples.
    * - DR8
      - Planted faults rerunning the trim and DAC benches would take CI to about 70 minutes.
      - high
@@ -161,9 +162,9 @@ in signoff/pending with their reasons.
      - The comparator's input is a level-dependent part of C_L, unmeasured, and it put the best trim
        code at 7 to 15.
      - medium
-     - The dac_cl bench measures C_L (with the comparator on it) and C_R from 0 to 0.6 V and bounds a
-       share's level error. On the drawn core a Metal4 plate on C_R's top balances the wiring and puts
-       the best code at 33 to 34.
+     - The dac_cl bench measures C_L (with the comparator on it) and C_R from 0 to 0.6 V on the
+       extracted sar_core and bounds a share's level error. A Metal4 plate on C_R's top balances the
+       wiring and puts the best code at 33 to 34.
      - Rows dac_level_error (open in signoff/pending) and core_ratio in signoff/sar_core.toml.
    * - R6
      - Full-scale droop of the held node at ff_hot was 0.37 LSB against 0.25.

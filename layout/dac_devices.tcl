@@ -84,7 +84,8 @@ set dac_mos {
 set dac_cells {
     {clkb inv_1 {Y clkb A clk}}
     {clkl inv_1 {Y clkl A clkb}}
-    {clkd dlygate4sd1_1 {X clkd A clk}}
+    {clkd1 dlygate4sd3_1 {X clkd1 A clkl}}
+    {clkd dlygate4sd3_1 {X clkd A clkd1}}
     {clkdb inv_1 {Y clkdb A clkd}}
     {bit_qb inv_1 {Y bit_rb A bit_sx}}
     {bit_q inv_1 {Y bit_r A bit_rb}}

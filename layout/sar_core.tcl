@@ -174,9 +174,9 @@ array set access {
     and3_1 {A {0.6 0.63} B {1.32 1.69} C {1.91 1.67} X {2.92 2.7}}
     nand2b_1 {A_N {0.4 1.68} B {1.02 1.68} Y {1.95 0.96}}
     nand2_1 {B {0.475 1.685} A {1.435 1.685} Y {0.96 2.5}}
-    dlygate4sd1_1 {A {0.5 1.68} X {3.557 2.7}}
+    dlygate4sd3_1 {A {0.6 1.72} X {3.84 2.7}}
 }
-array set cell_width {inv_1 1.44 and4_1 3.84 and3_1 3.36 nand2b_1 2.4 nand2_1 1.92 dlygate4sd1_1 3.84}
+array set cell_width {inv_1 1.44 and4_1 3.84 and3_1 3.36 nand2b_1 2.4 nand2_1 1.92 dlygate4sd3_1 4.32}
 
 proc cell_row {cells x0 base} {
     global access cell_width
