@@ -175,7 +175,8 @@ in signoff/pending with their reasons.
    * - R7
      - Margins under 5% on noise, gain-1 phase margin and gain-10 settling.
      - medium
-     - Open.
+     - Open. With the CDS on VP (preamp benches in a working copy) the phase margins rise above 85
+       deg, but noise and gain-10 settling miss; a 0.6 pF MIM on the preamp output was tried there.
      - Open in signoff/pending (review_margins).
    * - R8
      - The comparator fires at the same edge that opens the share switch.
@@ -186,7 +187,8 @@ in signoff/pending with their reasons.
    * - R9
      - The preamp's two gain boosters are feedback loops with no stability check.
      - medium
-     - Open.
+     - Open in the tree. A Tian-probe bench in a working copy gave at least 68.5 deg and 40.8 dB for
+       both boosters at the four corners.
      - Open in signoff/pending (review_boosters).
    * - R10
      - The negative rail's start-up was seen only inside the channel's warm-up.
@@ -197,13 +199,16 @@ in signoff/pending with their reasons.
    * - R11
      - The summing-node capacitance is not reported.
      - low
-     - Open.
+     - Open in the tree. A working copy measured 49 to 101 fF beyond the designed capacitors, against
+       the plan's 55 fF.
      - Open in signoff/pending (review_summing_node).
    * - R12
      - The preamp benches load VP with 0.85 pF instead of the CDS, and the reset path from VP onto the
        + input is not seen.
      - high
-     - Open.
+     - Open. A working copy of the three benches with the CDS, its ladder and the comparator on VP in
+       each phase finds the path (the + input sees up to 0.69 of the - input's signal in reset) and
+       the misses of R7, so it is not in the tree yet.
      - Open in signoff/pending (review_preamp_load).
    * - R13
      - dac_bit_retiming could not fail: both bit edges came before the clock crossing.

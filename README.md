@@ -24,15 +24,16 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 
 The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last
-whole run (`.ci/run` on a clean clone of the commit that starts the DAC hold deck after the bias
-settles), except those marked 'bench run', which come from `signoff sim` of the same deck at each
-corner before that run. The blocks and the channel are simulated from their schematics; the
-sar_core rows are on its extracted layout. The worst corner is given.
+whole run (`.ci/run` on a clean clone of the commit that moved the DAC benches onto the drawn core),
+except the sar_core rows, which come from its own configuration in the same run. The
+ratio and the DAC benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The
+channel decks and the termination, preamp, CDS and comparator benches simulate the schematics. The
+worst corner is given.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.85 LSB (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.3 uW (tt) | gain10 |
+| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.91 LSB (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.7 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
 | Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
@@ -43,50 +44,57 @@ sar_core rows are on its extracted layout. The worst corner is given.
 | Noise, stretch | 55 uV | missed, 105 uV | noise |
 | Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 2.29 ns (ss_cold) | comparator |
 | Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 4.47, 3.75 and 3.75 mV (ff_hot), 3.56 mV at 0.05 V (tt); 1.8 to 3.0 mV at ss_cold and ss_hot | comparator_offset |
-| Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | missed: 1 of 12 changed at ss_cold; no operating point at tt and ss_hot | comparator_share |
-| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 28.9 to 36.0 mV (bench runs) | cds |
-| Full-scale headroom below the top DAC level (own row) | 20 mV | 23.3 mV (ff_hot, bench run) | cds |
-| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.025 LSB (tt, bench run) | cds |
-| C_samp track settling across the VP swing (own row) | 150 uV | missed, 377 uV (ss_cold, bench run) | cds_track |
-| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.00 LSB (ff_hot, bench run) | cds_droop |
-| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.028 LSB (ff_hot, bench run) | cds_droop |
-| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 1.5% (ss_cold, bench run) | cds_startup |
-| DAC share settling at V_L = 0.45 V (own row) | 146 uV | 1.75 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the rising edge (own row) | 59 uV | 0.33 uV (ss_cold) | dac_timing |
-| DAC bit edge 5 ns either side of the retiming falling edge moves the level (own row) | at least 59 uV | 296175 uV (ff_hot) | dac_timing |
-| Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.25 ns (ff_hot) | dac_timing |
-| DAC hold: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.59 LSB (ff_hot) | dac_hold |
-| Largest gate voltage across an lv device of the DAC's boosters, ff_hot (own row) | 1.32 V | missed, 1.92 V | dac_hold |
-| Share level error from C_L/C_R's change over 0 to 0.6 V (own row) | 0.12 LSB | missed, 0.51 LSB (ss_cold) | dac_cl |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, DAC schematic | +-4.2% | 2.05 to 2.90%, all 80 runs | ratio |
-| Trim codes spare at the nearer end, DAC schematic | 4 | 11 | ratio |
-| Trim step, printed by the ratio bench (no row yet) | 0.15% of C_R | 0.133 to 0.138%, all 80 runs | ratio |
-| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match (own run of sar_core.toml) | sar_core.toml |
-| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.23% (tt); best trim code 33 to 34, step 0.105 to 0.107% (own run of sar_core.toml) | sar_core.toml |
+| Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | missed: 2 of 12 changed at ss_cold, 5 failed runs at ss_hot and 10 at tt (schematics) | comparator_share |
+| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 28.9 to 36.0 mV | cds |
+| Full-scale headroom below the top DAC level (own row) | 20 mV | 23.3 mV (ff_hot) | cds |
+| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.025 LSB (tt) | cds |
+| C_samp track settling across the VP swing (own row) | 150 uV | missed, 377 uV (ss_cold) | cds_track |
+| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.00 LSB (ff_hot) | cds_droop |
+| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.054 LSB (ss_cold) | cds_droop |
+| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 2.25% (ss_cold) | cds_startup |
+| DAC share settling at V_L = 0.45 V, drawn core (own row) | 146 uV | 1.31 uV (ff_hot) | dac_timing |
+| DAC bit edge 5 ns either side of the rising edge, drawn core (own row) | 59 uV | 1.98 uV (ff_hot) | dac_timing |
+| DAC bit edge 5 ns either side of the retiming falling edge moves the level, drawn core (own row) | at least 59 uV | 300080 uV (ss_hot) | dac_timing |
+| Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.31 ns (ff_hot) | dac_timing |
+| DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.56 LSB (ff_hot) | dac_hold |
+| Largest gate voltage across an lv device of the DAC's boosters, ff_hot, drawn core (own row) | 1.32 V | missed, 1.64 V | dac_hold |
+| Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.73 LSB (tt) | dac_cl |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.32 to -0.01%, all 80 runs | ratio |
+| Trim codes spare at the nearer end, drawn core | 4 | 28 | ratio |
+| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.105 to 0.108%, all 80 runs | ratio |
+| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 46262 um2 | sar_core.toml |
+| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.24% (tt); best trim code 33 to 34, step 0.105 to 0.107% | sar_core.toml |
 | Channel at trim code 32: codes of four Inject levels rise | rising | rising at every corner | channel |
-| Channel at trim code 32: distance from the fitted line | 3 LSB | missed, 4.4 LSB (ss_cold), 3.5 LSB (ff_hot); 2.6 LSB at tt | channel |
-| One level above mid-scale in two frames (DR1) | same code | missed at ss_cold (732, then 733); same code at tt, ss_hot and ff_hot | channel_repeat |
-| Gain-1 step at IN against the Inject line | 3 LSB | 0.82 LSB (ss_cold) | channel_repeat |
-| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 11.5 LSB (tt), codes rising | channel_fast |
+| Channel at trim code 32: distance from the fitted line | 3 LSB | missed, 4.6 LSB (ss_cold), 3.4 LSB (ff_hot); 2.2 LSB at tt | channel |
+| One level above mid-scale in two frames (DR1) | same code | missed at ss_hot (733, then 734); same code at tt, ss_cold and ff_hot | channel_repeat |
+| Gain-1 step at IN against the Inject line | 3 LSB | 1.39 LSB (ff_hot) | channel_repeat |
+| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 11.8 LSB (tt), codes rising | channel_fast |
 
 At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
-to codes 136, 374, 620 and 860, and 0.4 V on Inject to 738 in two consecutive frames. The codes
-sit about 12 LSB below those of the run before, because C_T went from 45 to 25 fF once the CDS
-benches carried the comparator, which lowered V_ZERO.
+to codes 136, 375, 621 and 861, and 0.4 V on Inject to 739 in two consecutive frames.
 
-The rows not met, and the parts of the specification not built yet, are listed with their reasons
-in signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
+The rows not met, and the parts of the specification not built yet, are listed with their reasons in
+signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
 controller's benches and flow are not built yet, and the channel decks still simulate the DAC and
-comparator schematics, not the extracted sar_core. Until the trim procedure exists, the channel
-bench runs at trim code 32 and names its fit for that code, so the specification's linearity and
-monotonicity rows, which hold at the procedure's code, stay open. The power figure adds the
-controller's budgeted 10 uW, because d_cosim draws no current and the flow that would report the
-controller's power is not built yet; IBIAS comes from its own bench supply, and the macro's share
-of it is v(IBIAS) x IBIAS.
+comparator schematics, not the extracted sar_core. On the drawn core the channel converted the
+Inject levels far below the schematic codes (0, 247, 564 and 807 at tt at its best code, and 0 at
+ff_hot, bench runs), and the cause is not isolated (design notes). Until the trim procedure exists,
+the channel bench runs at trim code 32 and names its fit for that code, so the specification's
+linearity and monotonicity rows, which hold at the procedure's code, stay open. The power figure
+adds the controller's budgeted 10 uW, because d_cosim draws no current and the flow that would
+report the controller's power is not built yet; IBIAS comes from its own bench supply, and the
+macro's share of it is v(IBIAS) x IBIAS.
 
-The whole-channel decks and the ratio deck carry two pacing sources at bench level, which place
-time-step breakpoints around every clock edge. Without them ngspice stopped with 'timestep too
+The whole-channel decks, the ratio and DAC decks, the comparator offset and share decks and the CDS
+start-up deck carry pacing sources at bench level (four in the ratio deck, two elsewhere), which
+place time-step breakpoints around every clock edge. Without them ngspice stopped with 'timestep too
 small' at a clock edge (design notes).
+
+Four crossing corners that the sign-off leaves out (ff at 1.08 V and 85 C, ss at 1.08 V and -40 C
+with typical and with bcs passives, and ff at 1.32 V and 85 C with wcs passives) run outside CI with
+`make crossings`; doc/corners.rst records each block's rows there. The preamp's reset-mode margin is
+missed at ss with bcs capacitors (44.2 against 45 deg), and three ratio runs at the cold crossings
+stopped before the ratio deck's pacing was widened.
 
 ![sar_core layout](doc/sar_core.png)
 
@@ -99,8 +107,10 @@ Two commands cover normal work:
 | `make frame` | Converts one frame at the typical corner (0.33 V on Inject, gain 1) and prints the code |
 | `make check` | The project's test command: the measurement tests, then `signoff run` on signoff/pulskip.toml and signoff/sar_core.toml, then the open items |
 
-`make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing, and `make
-layout` draws sar_core (build/layout/sar_core.gds) with Magic from layout/sar_core.tcl.
+`make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing. `make layout`
+draws sar_core (build/layout/sar_core.gds) with Magic from layout/sar_core.tcl, and `make picture`
+redraws doc/sar_core.png from it with KLayout ($PYTHON_EXE). `make crossings` runs the crossing
+corners of doc/corners.rst, which `make check` leaves out.
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`).
 It runs every bench of signoff/pulskip.toml at the corners of the specification, with fixed-seed
@@ -119,20 +129,19 @@ Magic come with the design machines, pytest and numpy from PyPI.
 | circuits/ | One hand-written subcircuit a block, and the analog top pulskip.spice with the controller's output buffers and estimated wire loads |
 | rtl/ | The conversion controller, and the wrapper with one input and one output vector for ngspice's d_cosim |
 | benches/ | Plain ngspice decks, one a bench, each printing its figures as `name = value` |
-| layout/ | The Magic script that draws sar_core, and its device tables |
+| layout/ | The Magic script that draws sar_core, its device tables, and the script that draws its picture |
 | measure/ | The line fit, the CDS-weighted noise integration and the loop-margin extraction, with tests in tests/ |
-| signoff/ | The two sign-off configurations, the copied limits, and the open items |
-| doc/ | Design review, design notes, and a picture of the sar_core layout |
+| signoff/ | The two sign-off configurations, the crossing corners' configuration, the copied limits, and the open items |
+| doc/ | Design review, design notes, the crossing corners, and a picture of the sar_core layout (made by `make picture`) |
 
 ## Run time
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it, had not ended
-when this was written: after 65 minutes on 8 cores it had finished every bench of
-signoff/pulskip.toml but the CDS benches, and the planted faults and signoff/sar_core.toml were still
-to run. That is against the plan's budget of about 25 minutes and the 84 minutes of the run before.
-ngspice's analysis time per run in it, with all cores busy: channel (45 us, four
-frames after 32 clocks of warm-up) 1782 to 2020 s, against 2724 to 3022 s before the 10 ns largest
-step; gain10 1839 s; channel_fast 1896 s; channel_repeat (35 us) 1394 to 1611 s; ratio 35 to 54 s a
-sample; the DAC benches 84 to 472 s a corner. The sar_core configuration (layout, DRC, LVS,
-extraction, the ratio at four corners and its layout fault) took 6 minutes with two jobs in a run
-of its own. On a 2-core machine the same run would take several hours.
+The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it (read-only), took
+4837 s (81 minutes) on 8 cores and ended with SIGNOFF OPEN for signoff/pulskip.toml and SIGNOFF PASS
+for signoff/sar_core.toml. That is against the plan's budget of about 25 minutes. ngspice's analysis
+time per run in it, with all cores busy: channel (45 us, four frames after 32 clocks of warm-up) 1806
+to 2043 s; gain10 1916 s; channel_fast 1794 s; channel_repeat (35 us) 1325 to 1505 s; ratio on the
+extracted core 52 to 91 s a sample; dac_hold (three extracted cores) 596 to 686 s; dac_timing 105 to
+125 s; cds_startup 175 to 188 s. The signoff/pulskip.toml spec group took 4697 s of it, and the
+sar_core configuration (DRC, LVS, extraction, its ratio at four corners and its layout fault) about
+2 minutes. On a 2-core machine the same run would take several hours.
