@@ -270,8 +270,11 @@ Layout
 - Open: on the drawn core the channel decks converted the four Inject levels to codes 0, 247, 564
   and 807 at tt and 55, 259, 593 and 830 at ss_hot (at the ratio bench's best codes, 34 at both),
   against 136, 374, 620 and 860 on the schematics, and to 0 at every level at ff_hot (bench runs,
-  extracted core). The DAC benches on the same core pass, but the comparator has not been
-  simulated alone on it, and the cause is not isolated. The channel decks keep the schematics.
+  extracted core). The DAC benches on the same core pass. The comparator inside the extracted
+  core, run alone in a scratch copy of the comparator bench (DAC idle, the bench's own C_L model
+  still on lvl beside the core's), gave the same output for every decision, 3 of 6 wrong at
+  0.25 LSB at each corner, so the drawn comparator is the first suspect. The cause is not isolated,
+  and the channel decks keep the schematics.
 
 Benches
 -------

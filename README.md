@@ -78,12 +78,13 @@ signoff/pending, which `make check` prints. The trim procedure, the real-number 
 controller's benches and flow are not built yet, and the channel decks still simulate the DAC and
 comparator schematics, not the extracted sar_core. On the drawn core the channel converted the
 Inject levels far below the schematic codes (0, 247, 564 and 807 at tt at its best code, and 0 at
-ff_hot, bench runs), and the cause is not isolated (design notes). Until the trim procedure exists,
-the channel bench runs at trim code 32 and names its fit for that code, so the specification's
-linearity and monotonicity rows, which hold at the procedure's code, stay open. The power figure
-adds the controller's budgeted 10 uW, because d_cosim draws no current and the flow that would
-report the controller's power is not built yet; IBIAS comes from its own bench supply, and the
-macro's share of it is v(IBIAS) x IBIAS.
+ff_hot, bench runs). In a scratch bench the comparator inside the extracted core gave the same
+output for every decision, so the drawn comparator is the first suspect (design notes). Until the
+trim procedure exists, the channel bench runs at trim code 32 and names its fit for that code, so
+the specification's linearity and monotonicity rows, which hold at the procedure's code, stay open.
+The power figure adds the controller's budgeted 10 uW, because d_cosim draws no current and the flow
+that would report the controller's power is not built yet; IBIAS comes from its own bench supply,
+and the macro's share of it is v(IBIAS) x IBIAS.
 
 The whole-channel decks, the ratio and DAC decks, the comparator offset and share decks and the CDS
 start-up deck carry pacing sources at bench level (four in the ratio deck, two elsewhere), which
