@@ -22,11 +22,7 @@ Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
 Xclk clk clk_src vdd 0 sg13g2_inv_1
 
 * PACING
-* Breakpoints around the instant where Xclk switches, as in the ratio bench
-Vpace_early pace_early 0 pulse(0 1 9.6n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_early pace_early 0 1k
-Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_late pace_late 0 1k
+.include core_pacing.cir
 
 * CONTROLS
 * The run starts from zero volts, and the comparators' bias takes about 2 us to settle, so the

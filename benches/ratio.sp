@@ -25,17 +25,7 @@ Vclk clk_src 0 pulse({vdd} 0 0 20n 20n {tclk/2-20n} {tclk})
 Xclk clk clk_src vdd 0 sg13g2_inv_1
 
 * PACING
-* Breakpoints every 0.4 ns from 9.6 to 15.6 ns into each 20 ns source edge, so that no step spans the
-* switching of Xclk and the DAC's local clocks (see the channel decks). Xclk crosses about 10 ns into
-* the edge at tt and 13.6 to 13.8 ns at ss and -40 C, and the local clocks follow by up to 3 ns.
-Vpace_early pace_early 0 pulse(0 1 9.6n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_early pace_early 0 1k
-Vpace_late pace_late 0 pulse(0 1 11.2n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_late pace_late 0 1k
-Vpace_cold pace_cold 0 pulse(0 1 12.8n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_cold pace_cold 0 1k
-Vpace_tail pace_tail 0 pulse(0 1 14.4n 0.4n 0.4n 0.4n {tclk/2})
-Rpace_tail pace_tail 0 1k
+.include core_pacing.cir
 
 * CONTROLS
 * Each window of three clocks clears C_L and charges C_R, charges C_R to the window's bit, then shares.

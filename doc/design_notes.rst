@@ -390,7 +390,8 @@ Benches
   clock source edge. Its pacing breakpoints ended 12.4 ns into the edge, while the clock inverter
   crossed half the supply at 13.6 to 13.8 ns there and the DAC's local clocks followed up to
   16.5 ns. A third pacing source (12.8 to 14.0 ns) let all three runs finish in scratch copies. The
-  bench now paces from 9.6 to 15.6 ns into each edge with four sources.
+  bench now paces from 9.6 to 15.6 ns into each edge with four sources, and so do the DAC timing and
+  hold decks, which had the same gap, through one shared include (core_pacing.cir).
 - The CDS start-up deck stopped at ss_cold in a whole run ('timestep too small' at 5.47 us, 0.6 ns
   after a clock edge), because it had no pacing sources. With them, as in the channel decks, the
   rail lies 2.25% from its settled level after 32 clocks at ss_cold (cds_startup).

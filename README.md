@@ -25,7 +25,9 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last
 whole run (`.ci/run` on a clean clone of the commit that moved the DAC benches onto the drawn core),
-except the sar_core rows, which come from its own configuration in the same run. The
+except the sar_core rows, which come from its own configuration in the same run. After that run
+the DAC timing and hold decks took the ratio deck's four pacing sources; `signoff sim` of both at
+each corner on the new decks met the same rows (timing figures within 0.07 uV and 0.002 ns). The
 ratio and the DAC benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The
 channel decks and the termination, preamp, CDS and comparator benches simulate the schematics. The
 worst corner is given.
