@@ -62,19 +62,35 @@ Xdut inp inn clk en out done nbias vdd 0 comparator
 Xout outl out aux 0 sg13g2_buf_1
 Xdone donel done aux 0 sg13g2_buf_1
 
+* START
+* Runs start from zero volts (uic), with the termination's gate filter at the reference diode's
+* level, which a short first run measures. The operating point of the comparator with its delay
+* chain failed at ss_cold ('timestep too small'), and the filter's 1 us time constant would
+* otherwise leave the bias low for microseconds. The start needs a 1 ns first step: with 10 ns
+* it failed at its first time point at tt and ff_hot. The largest step stays 10 ns.
+.param nbias0 = 0.5
+.ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}
+.ic v(xterm.f4)={nbias0} v(xterm.f5)={nbias0} v(xterm.f6)={nbias0} v(xterm.f7)={nbias0}
+.ic v(xterm.f8)={nbias0} v(xterm.f9)={nbias0} v(xterm.xc1.1)={nbias0}
 .ic v(out)=0 v(xdut.outb)={vdd}
 .options method=gear reltol=1e-4
-.save v(clk) v(en) v(done) v(out) v(inp) v(inn) i(vdd)
+.save v(ibias) v(clk) v(en) v(done) v(out) v(inp) v(inn) i(vdd)
 
 .control
 let period = 156.25e-9
 let vhalf = vsupply/2
 
+* BIAS RUN
+tran 1n 200n uic
+meas tran nbias0 find v(ibias) at=190e-9
+alterparam nbias0 = $&nbias0
+reset
+
 * INJECTION RUN
 * The switches leave slightly different charge on the two inputs. A first run with
 * no overdrive and no firing measures that difference at each firing instant, and
 * the second run subtracts it from the inp source.
-tran 10n 3906.25n
+tran 1n 3906.25n 0 10n uic
 let i = 0
 while i lt 6
   let tbefore = (4*i + 3.5)*period - 2e-9
@@ -88,7 +104,7 @@ alterparam armed = 1
 reset
 
 * FIRING RUN
-tran 10n 3906.25n
+tran 1n 3906.25n 0 10n uic
 let complete = time[length(time) - 1] gt 3.9e-6
 let tdec = vector(6)
 let wrong = 0

@@ -54,12 +54,26 @@ Xdut inp inn clk en out done nbias vdd 0 comparator
 Xout outl out aux 0 sg13g2_buf_1
 Xdone donel done aux 0 sg13g2_buf_1
 
+* START
+* The run starts from zero volts (uic), as the comparator bench does, whose operating point
+* failed at ss_cold once the comparator had its delay chain. The termination's gate filter starts
+* at the reference diode's level, which a short first run measures, because its 1 us time
+* constant would otherwise leave the bias low for microseconds.
+.param nbias0 = 0.5
+.ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}
+.ic v(xterm.f4)={nbias0} v(xterm.f5)={nbias0} v(xterm.f6)={nbias0} v(xterm.f7)={nbias0}
+.ic v(xterm.f8)={nbias0} v(xterm.f9)={nbias0} v(xterm.xc1.1)={nbias0}
 .ic v(out)=0 v(xdut.outb)={vdd}
 .options method=gear reltol=1e-4
-.save v(out) v(inp) v(inn)
+.save v(ibias) v(out) v(inp) v(inn)
 
 .control
-tran 10n 12812.5n
+tran 1n 200n uic
+meas tran nbias0 find v(ibias) at=190e-9
+alterparam nbias0 = $&nbias0
+reset
+
+tran 1n 12812.5n 0 10n uic
 
 let period = 156.25e-9
 let vhalf = vsupply/2

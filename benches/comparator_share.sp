@@ -9,8 +9,7 @@ Comparator firing against the opening of the DAC's share switch
 .param delta1 = 0 delta2 = 0 delta3 = 0
 .param level1 = 0.3 level2 = 0.45 level3 = 0.225
 .csparam vsupply = {vdd}
-* rshunt (1 TOhm from every node to ground) lets the operating point converge at ss_cold
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4
 
 * SUPPLIES, REFERENCE AND BIAS
 Vdd vdd 0 {vdd}
@@ -32,18 +31,24 @@ Vclk_comp clk_comp_src 0 pulse({vdd} 0 {4n+shift} 20n 20n {tclk/2-20n} {tclk})
 Xclk_comp clk_comp clk_comp_src vdd 0 sg13g2_inv_1
 
 * PACING
-* Breakpoints 0.4 ns apart from 1.2 ns before to 1.6 ns after each crossing of either clock
-* inverter (10 ns into each source edge), so that no step spans the DAC's clocked logic, and on
-* to 3.6 ns after the comparator's, where the latch and SR latch switch.
-Vpace_early pace_early 0 pulse(0 1 12.8n 0.4n 0.4n 0.4n {tclk/2})
+* Breakpoints 0.4 ns apart from 9.6 to 15.6 ns into each source edge of either clock, where
+* the clock inverters and the DAC's local clocks switch (about 10 ns into the edge at tt and
+* 13.6 to 13.8 ns at ss_cold), so that no step spans the DAC's clocked logic.
+Vpace_early pace_early 0 pulse(0 1 13.6n 0.4n 0.4n 0.4n {tclk/2})
 Rpace_early pace_early 0 1k
-Vpace_late pace_late 0 pulse(0 1 14.4n 0.4n 0.4n 0.4n {tclk/2})
+Vpace_late pace_late 0 pulse(0 1 15.2n 0.4n 0.4n 0.4n {tclk/2})
 Rpace_late pace_late 0 1k
-Vpace_comp_early pace_comp_early 0 pulse(0 1 {12.8n+shift} 0.4n 0.4n 0.4n {tclk/2})
+Vpace_cold pace_cold 0 pulse(0 1 16.8n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_cold pace_cold 0 1k
+Vpace_tail pace_tail 0 pulse(0 1 18.4n 0.4n 0.4n 0.4n {tclk/2})
+Rpace_tail pace_tail 0 1k
+Vpace_comp_early pace_comp_early 0 pulse(0 1 {13.6n+shift} 0.4n 0.4n 0.4n {tclk/2})
 Rpace_comp_early pace_comp_early 0 1k
-Vpace_comp_late pace_comp_late 0 pulse(0 1 {14.4n+shift} 0.4n 0.4n 0.4n {tclk/2})
+Vpace_comp_late pace_comp_late 0 pulse(0 1 {15.2n+shift} 0.4n 0.4n 0.4n {tclk/2})
 Rpace_comp_late pace_comp_late 0 1k
-Vpace_comp_tail pace_comp_tail 0 pulse(0 1 {16.4n+shift} 0.4n 0.4n 0.4n {tclk/2})
+Vpace_comp_cold pace_comp_cold 0 pulse(0 1 {16.8n+shift} 0.4n 0.4n 0.4n {tclk/2})
+Rpace_comp_cold pace_comp_cold 0 1k
+Vpace_comp_tail pace_comp_tail 0 pulse(0 1 {18.4n+shift} 0.4n 0.4n 0.4n {tclk/2})
 Rpace_comp_tail pace_comp_tail 0 1k
 
 * CONTROLS
@@ -59,7 +64,8 @@ Xb2 charge charge_src vdd 0 sg13g2_buf_1
 Xb3 share share_src vdd 0 sg13g2_buf_1
 Xb4 bit bit_src vdd 0 sg13g2_buf_1
 Vdac_en dac_en 0 0
-Vcomp_en comp_en_src 0 {vdd*armed}
+* enable rises while CLK is high
+Vcomp_en comp_en_src 0 pwl(0 0 40n 0 41n {vdd*armed})
 Xb5 comp_en comp_en_src vdd 0 sg13g2_buf_1
 Vtrim5 trim5 0 {vdd}
 Vtrim_lo trim_lo 0 0
@@ -78,59 +84,76 @@ Vheld held_src 0 pwl(0 {level1+delta1} {2*tclk} {level1+delta1} {2*tclk+10n} {le
 Rheld held_src held 1k
 Cheld held 0 1p
 
+* START
+* The DAC's booster and flip-flop nodes have no DC path, and the operating point failed at tt
+* with or without rshunt or nodesets on them, so every run starts from zero volts (uic). The
+* termination's 1 us gate filter would then hold the comparator's bias low for microseconds, so
+* its nodes start at the reference diode's level, which the first run measures.
+.param nbias0 = 0.5
+.ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}
+.ic v(xterm.f4)={nbias0} v(xterm.f5)={nbias0} v(xterm.f6)={nbias0} v(xterm.f7)={nbias0}
+.ic v(xterm.f8)={nbias0} v(xterm.f9)={nbias0} v(xterm.xc1.1)={nbias0}
 .ic v(decision)=0 v(xcomp.outb)={vdd}
-.save v(lvl) v(held) v(clk) v(clk_comp) v(decision) v(done)
+.save v(ibias) v(lvl) v(held) v(clk) v(clk_comp) v(decision) v(done)
 
 .control
-* Each run opens a new plot, so the state kept across runs is held in shell variables.
+* Each run opens a new plot, so the state kept across runs is held in shell variables. A run
+* that stops before its end, or a measure that fails, counts every decision that rests on it as
+* wrong.
 let vhalf = vsupply/2
 set vhalf = "$&vhalf"
 set period = 156.25e-9
+set tstop = 625e-9
+set failed = 0
 
 * SETTLED LEVELS
 * With the comparator idle, the level on C_L 2 ns before and 40 ns after each opening of the
 * share switch; the held side is then placed relative to the settled level.
-tran 1n 625n
+tran 1n $tstop 0 1n uic
+let tend = 0
+if length(time) gt 0
+  let tend = time[length(time) - 1]
+end
+let failed = $failed + (tend lt $tstop*0.999)
 let step = 0
-let tfrom = 1.5*$period - 20e-9
-meas tran topen when v(clk)=$vhalf fall=1 from=$&tfrom
-let tbefore = topen - 2e-9
-let tsettled = topen + 40e-9
-meas tran vbefore find v(lvl) at=$&tbefore
-meas tran vsettled find v(lvl) at=$&tsettled
-alterparam level1 = $&vsettled
-let step = max(step, abs(vsettled - vbefore))
-let tfrom = 2.5*$period - 20e-9
-meas tran topen when v(clk)=$vhalf fall=1 from=$&tfrom
-let tbefore = topen - 2e-9
-let tsettled = topen + 40e-9
-meas tran vbefore find v(lvl) at=$&tbefore
-meas tran vsettled find v(lvl) at=$&tsettled
-alterparam level2 = $&vsettled
-let step = max(step, abs(vsettled - vbefore))
-let tfrom = 3.5*$period - 20e-9
-meas tran topen when v(clk)=$vhalf fall=1 from=$&tfrom
-let tbefore = topen - 2e-9
-let tsettled = topen + 40e-9
-meas tran vbefore find v(lvl) at=$&tbefore
-meas tran vsettled find v(lvl) at=$&tsettled
-alterparam level3 = $&vsettled
-let step = max(step, abs(vsettled - vbefore))
+let j = 1
+while j le 3
+  let topen = -1
+  let vbefore = -1
+  let vsettled = -1
+  let tfrom = (j + 0.5)*$period - 20e-9
+  meas tran topen when v(clk)=$vhalf fall=1 from=$&tfrom
+  let tbefore = topen - 2e-9
+  let tsettled = topen + 40e-9
+  meas tran vbefore find v(lvl) at=$&tbefore
+  meas tran vsettled find v(lvl) at=$&tsettled
+  let failed = failed + (topen lt 0 or vbefore lt 0 or vsettled lt 0)
+  alterparam level$&j = $&vsettled
+  let step = max(step, abs(vsettled - vbefore))
+  let j = j + 1
+end
+set failed = "$&failed"
 let step_uv = step*1e6
 set step_uv = "$&step_uv"
+let nbias0 = -1
+meas tran nbias0 find v(ibias) at=600e-9
+let failed = failed + (nbias0 lt 0)
+alterparam nbias0 = $&nbias0
+set failed = "$&failed"
 alterparam armed = 1
 
 * TRIP LEVELS
-* Six halvings of a 4 mV window at each level with the two clocks aligned, to 62 uV
-set low1 = -2e-3
-set high1 = 2e-3
-set low2 = -2e-3
-set high2 = 2e-3
-set low3 = -2e-3
-set high3 = 2e-3
+* Seven halvings of an 8 mV window at each level with the two clocks aligned, to 62 uV
+set window = 4e-3
+set low1 = -$window
+set high1 = $window
+set low2 = -$window
+set high2 = $window
+set low3 = -$window
+set high3 = $window
 set tworst = 0
 let k = 0
-while k lt 6
+while k lt 7
   let middle = ($low1 + $high1)/2
   alterparam delta1 = $&middle
   let middle = ($low2 + $high2)/2
@@ -139,47 +162,57 @@ while k lt 6
   alterparam delta3 = $&middle
   set k = "$&k"
   reset
-  tran 1n 625n
+  tran 1n $tstop 0 1n uic
+  let tend = 0
+  if length(time) gt 0
+    let tend = time[length(time) - 1]
+  end
+  let failed = $failed + (tend lt $tstop*0.999)
   let tworst = $tworst
+  let upper = vector(3)
+  let j = 1
+  while j le 3
+    let tfrom = (j + 0.5)*$period - 20e-9
+    let tread = (j + 0.5)*$period + 60e-9
+    let tck = -1
+    let tdn = -1
+    let vout = -1
+    meas tran tck when v(clk_comp)=$vhalf fall=1 from=$&tfrom
+    meas tran tdn when v(done)=$vhalf rise=1 from=$&tfrom to=$&tread
+    meas tran vout find v(decision) at=$&tread
+    let failed = failed + (tck lt 0 or tdn lt tck or vout lt 0)
+    let tworst = max(tworst, tdn - tck)
+    let upper[j - 1] = vout gt $vhalf
+    let j = j + 1
+  end
   let middle = ($low1 + $high1)/2
-  let tfrom = 1.5*$period - 20e-9
-  let tread = 1.5*$period + 60e-9
-  meas tran tck when v(clk_comp)=$vhalf fall=1 from=$&tfrom
-  meas tran tdn when v(done)=$vhalf rise=1 from=$&tfrom to=$&tread
-  meas tran vout find v(decision) at=$&tread
-  let tworst = max(tworst, tdn - tck)
-  if vout gt $vhalf
+  if upper[0]
     set high1 = "$&middle"
   else
     set low1 = "$&middle"
   end
   let middle = ($low2 + $high2)/2
-  let tfrom = 2.5*$period - 20e-9
-  let tread = 2.5*$period + 60e-9
-  meas tran tck when v(clk_comp)=$vhalf fall=1 from=$&tfrom
-  meas tran tdn when v(done)=$vhalf rise=1 from=$&tfrom to=$&tread
-  meas tran vout find v(decision) at=$&tread
-  let tworst = max(tworst, tdn - tck)
-  if vout gt $vhalf
+  if upper[1]
     set high2 = "$&middle"
   else
     set low2 = "$&middle"
   end
   let middle = ($low3 + $high3)/2
-  let tfrom = 3.5*$period - 20e-9
-  let tread = 3.5*$period + 60e-9
-  meas tran tck when v(clk_comp)=$vhalf fall=1 from=$&tfrom
-  meas tran tdn when v(done)=$vhalf rise=1 from=$&tfrom to=$&tread
-  meas tran vout find v(decision) at=$&tread
-  let tworst = max(tworst, tdn - tck)
-  if vout gt $vhalf
+  if upper[2]
     set high3 = "$&middle"
   else
     set low3 = "$&middle"
   end
+  set failed = "$&failed"
   set tworst = "$&tworst"
   let k = $k + 1
 end
+
+* A trip level at the edge of the window was not bracketed
+let edge = abs($low1 + $window) lt 1e-9 or abs($high1 - $window) lt 1e-9
+let edge = edge or abs($low2 + $window) lt 1e-9 or abs($high2 - $window) lt 1e-9
+let edge = edge or abs($low3 + $window) lt 1e-9 or abs($high3 - $window) lt 1e-9
+set edge = "$&edge"
 
 * SHIFTED FIRINGS
 * With the comparator's clock 2 ns early and 2 ns late, the held side 0.25 LSB either side of
@@ -196,27 +229,37 @@ foreach shift -2e-9 2e-9
     alterparam delta3 = $&delta
     alterparam shift = $shift
     reset
-    tran 1n 625n
+    tran 1n $tstop 0 1n uic
+    let tend = 0
+    if length(time) gt 0
+      let tend = time[length(time) - 1]
+    end
+    let complete = tend ge $tstop*0.999
+    let failed = $failed + (1 - complete)
     let wrong = $wrong
-    let tread = 1.5*$period + 60e-9
-    meas tran vout find v(decision) at=$&tread
-    if $sign*(vout - $vhalf) lt 0
-      let wrong = wrong + 1
+    let j = 1
+    while j le 3
+      let tread = (j + 0.5)*$period + 60e-9
+      let vout = -1
+      meas tran vout find v(decision) at=$&tread
+      if complete and vout ge 0
+        let wrong = wrong + ($sign*(vout - $vhalf) lt 0)
+      else
+        let wrong = wrong + 1
+      end
+      let j = j + 1
     end
-    let tread = 2.5*$period + 60e-9
-    meas tran vout find v(decision) at=$&tread
-    if $sign*(vout - $vhalf) lt 0
-      let wrong = wrong + 1
-    end
-    let tread = 3.5*$period + 60e-9
-    meas tran vout find v(decision) at=$&tread
-    if $sign*(vout - $vhalf) lt 0
-      let wrong = wrong + 1
-    end
+    set failed = "$&failed"
     set wrong = "$&wrong"
   end
 end
 
+* RESULTS
+* A failed run or an unbracketed trip level leaves every decision in doubt
+let wrong = $wrong
+if $failed gt 0 or $edge gt 0
+  let wrong = 12
+end
 let trip = 0
 let trip = max(trip, abs($low1 + $high1)/2)
 let trip = max(trip, abs($low2 + $high2)/2)
@@ -225,7 +268,10 @@ let trip_uv = trip*1e6
 let tworst_ns = $tworst*1e9
 echo "share_step_uv = $step_uv"
 echo "share_trip_uv = $&trip_uv"
-echo "share_wrong_decisions = $wrong"
-echo "share_tdec_ns = $&tworst_ns"
+echo "share_failed_runs = $failed"
+echo "share_wrong_decisions = $&wrong"
+if $failed eq 0
+  echo "share_tdec_ns = $&tworst_ns"
+end
 .endc
 .end

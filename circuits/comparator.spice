@@ -2,7 +2,7 @@
 .subckt comparator inp inn clk en out done nbias vdd vss
 
 * BIAS
-* 1 uA tail and 0.5 uA reference, scaled copies of the termination unit
+* 1 uA NMOS tail, 1.5 uA PMOS tail and 0.5 uA reference, scaled copies of the termination unit
 XMTB tnx nbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMTT tn nbias tnx vss sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
 XMBB rx nbias vss vss sg13_lv_nmos w=0.2u l=2u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
@@ -10,6 +10,9 @@ XMBT pbias nbias rx vss sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.8
 XMPD pbias pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPT1 tp pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPT2 tp pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The third PMOS unit speeds the stage at low inputs, where the NMOS pair is off (0.225 V at
+* ss_cold). With two units its memory of the share's step changed the decision within 2 ns.
+XMPT3 tp pbias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * INPUT PAIRS
 XMN1 dn1 inp tn vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -30,8 +33,18 @@ XMX1 x y vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3
 XMX2 y x vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 
 * FIRE
+* The latch fires six delay cells after the falling clock edge, so the share switch that opens on
+* the same edge has dropped its charge on C_L first. It resets at the rising edge without the
+* delay, so an enable that rises there never meets a delayed clock that is still high.
 XICK clkn clk vdd vss sg13g2_inv_1
-XIFR fireb en clkn vdd vss sg13g2_nand2_1
+XID1 clkd1 clkn vdd vss sg13g2_dlygate4sd3_1
+XID2 clkd2 clkd1 vdd vss sg13g2_dlygate4sd3_1
+XID3 clkd3 clkd2 vdd vss sg13g2_dlygate4sd3_1
+XID4 clkd4 clkd3 vdd vss sg13g2_dlygate4sd3_1
+XID5 clkd5 clkd4 vdd vss sg13g2_dlygate4sd3_1
+XID6 clkd clkd5 vdd vss sg13g2_dlygate4sd3_1
+XIFR fire en clkn clkd vdd vss sg13g2_and3_1
+XIFB fireb fire vdd vss sg13g2_inv_1
 
 * STRONGARM
 XMLT tl fireb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

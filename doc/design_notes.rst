@@ -47,8 +47,27 @@ Preamplifier
   tt and 94.1 uV at ff_hot in that copy. At gain 10 VP still moved by 1.17 mV (tt) and 0.81 mV
   (ff_hot) between 600 ns and 3.6 us after a full-range step, against 83 uV with the old load. The
   V_RST kick through C_pre (134 mV) is not the cause, since a separate ladder for the preamp left
-  the figure unchanged, and the cause is not found. Those benches are not in the tree yet
+  the figure unchanged. The cause is given below. Those benches are not in the tree yet
   (signoff/pending, review_preamp_load).
+- With the CDS itself on VP (working copies of preamp_step, preamp_loop and noise, schematic) the
+  gain-10 settling missed badly: VP was 1.17 mV from its final value 600 ns after a full-range
+  step at tt, against 83 uV with 0.85 pF to ground. The V_RST tap's Thevenin resistance (54 kOhm
+  behind the ladder) lies in series with C_pre or C_samp, so the preamp drives 0.8 pF through a
+  resistor, and the product (about 43 ns) adds to the loop's dominant time constant. Ladder
+  segments a quarter as long cure it but draw about 10 uA from VREF against the plan's 3 uA, so
+  the ladder is unchanged and the tap's impedance stays open.
+- The same load leaves VP's impedance resistive from about 3 to 30 MHz, which widens the noise
+  bandwidth (112.5 to 124 uV over the corners against 110 uV). A 0.3 pF MIM from the OTA's output
+  to VSS cuts it off: 97.7, 88.3, 95.8 and 103.7 uV at tt, ss_cold, ss_hot and ff_hot (noise with
+  the CDS load, working copy). With the present step deck (0.85 pF on VP) the same capacitor moves
+  gain-10 settling to 440.5 uV at ss_cold and 433.8 uV at ss_hot, so it waits for the CDS-loaded
+  step deck, which did not start at tt, ss_cold and ss_hot ('timestep too small' at the initial
+  time point).
+- In the sample phase the comparator's input follows VP, and the termination's filtered gate
+  nbias, which the comparator shares, rose by about 0.5 mV while VP stepped by 0.54 V, then
+  relaxed with the filter's 1 us time constant (preamp_step with the CDS load, tt, waveforms
+  saved). The termination current followed it, and IN still moved by about 150 uV at 600 ns, 1.5
+  mV at VP at gain 10. A bias path of the comparator's own would remove it.
 
 CDS and comparator
 ------------------
@@ -147,7 +166,7 @@ CDS and comparator
   operating point of the DAC timing deck failed at ss_cold ('Transient op failed, timestep too
   small'), with or without the enable device in the stack, while it converges with the present
   comparator, so the delay is not in the comparator yet.
-- Open: the comparator decides before the share switch's charge (350 to 610 uV on C_L) has
+- The comparator decided before the share switch's charge (350 to 610 uV on C_L) has
   reached the input stage's outputs. The share deck finds the held level at which each decision
   flips with the two clocks aligned, then moves the comparator's clock 2 ns early and late with
   the held side 0.25 LSB either side of it. With the present comparator no decision changed at tt
@@ -158,6 +177,73 @@ CDS and comparator
   any delay that fits in the 20 ns decision time.
 - The share deck's operating point failed at ss_cold ('Transient op failed, timestep too small')
   with either comparator. rshunt (1 TOhm from every node to ground) lets it converge.
+- The comparator share deck counted a run that stopped as a right decision: after a failed
+  transient its measures found no data and every test of a wrong decision was false, so tt read 0
+  with the operating point failed in most of its runs. Each run now checks that it reached its
+  end and that its measures succeeded. A run that does not, or a trip level that the search does
+  not bracket, counts all 12 decisions as wrong, and the deck prints share_failed_runs.
+- The share deck's operating point failed at tt in every run and at ss_cold in some, after the
+  gmin and source stepping and the transient fallback ('timestep too small' at vref, NaN in every
+  node). The DAC alone fails the same way, and at tt nodesets on its flip-flop and booster nodes
+  or rshunt did not help. Whether a run converged changed with a few mV on the held input or with
+  sources that connect to nothing. Every run now starts from zero volts (uic). The termination's
+  gate filter (1 us) would then hold the comparator's bias low for microseconds, so the filter
+  nodes start at the reference diode's level, which the first run measures. The MIM's internal
+  node (behind its series resistor) needs its own initial condition, or it drags nbias to zero and
+  the comparator runs unbiased.
+- The pacing of the share deck covered 8.8 to 11.6 ns into each clock source edge, short of the
+  clock inverter's crossing at ss_cold (about 13.7 ns). It now covers 9.6 to 15.6 ns for both
+  clocks, as core_pacing.cir does, and every run finished at the four corners.
+- With the deck repaired, the comparator as it was gave 0 wrong decisions at tt and ff_hot, and 4
+  of 12 at ss_cold, where the trip level lay 2.53 mV above C_L's settled level (comparator_share).
+  Moving its clock 6 and 10 ns later in a scratch copy of the deck still left 2 and 1 wrong
+  decisions (trip levels 1.78 and 1.41 mV), so a firing delay alone does not fix ss_cold inside
+  the 20 ns decision time. The error is the input stage's memory of the share's step. At 0.225 V
+  at ss_cold the NMOS pair is off (its tail sits at 6 mV), the PMOS pair alone drives x and y,
+  and x - y decays from -0.33 V with a time constant of about 14.5 ns, so at the firing, 70 ns
+  after the share, it still sat about 7 mV from its settled value (scratch transient of the share
+  deck, ss_cold).
+- A third PMOS tail unit (1.5 uA in place of 1 uA) speeds the stage where only the PMOS pair
+  conducts. With it and a 6 ns shift the scratch deck gave no wrong decision at ss_cold (trip
+  level 0.72 mV). The comparator now fires six delay cells (sg13g2_dlygate4sd3_1) after the
+  falling clock edge, and an AND of the enable, the clock and the delayed clock resets the latch
+  at the rising edge without waiting for the chain. An enable that rises at a rising edge
+  therefore never meets a delayed clock that is still high.
+- The comparator bench's operating point failed at ss_cold with the delay chain ('timestep too
+  small'). The comparator and offset benches now start from zero volts like the share deck, with
+  the filter nodes at the reference level from a 200 ns first run. With a 10 ns first step the
+  start from zero failed at its initial time point at tt and ff_hot; the runs now take a 1 ns
+  first step and keep the 10 ns largest step.
+- With the third tail unit and the six delay cells the share deck gave no wrong decision at the
+  four corners, with trip levels at most 594 uV (tt), 906 uV (ss_cold), 719 uV (ss_hot) and 906 uV
+  (ff_hot) above C_L's settled level, against 781 uV, 2.53 mV, not measured and 781 uV before
+  (comparator_share, schematic). The comparator bench gave decision times of 3.13 ns (tt),
+  5.07 ns (ss_cold), 4.86 ns (ss_hot) and 2.47 ns (ff_hot) at 0.25 LSB, no wrong decision and no
+  spurious firing, and 5.85, 3.55, 4.38 and 8.70 uW (comparator). The chain adds about 1.7 ns at
+  ff_hot (share_tdec_ns 0.77 ns before, 2.52 ns after) and about 2.8 ns at ss_cold (2.29 ns in
+  the last whole run).
+- The delay does not reach into the DAC's low half. After a firing the clear of C_L waits for
+  done, so C_L holds until the decision is latched, and the clear then starts at most 5.1 ns
+  after the falling edge (ss_cold). The 1.5 um hv clear switch (about 3.9 kOhm at ss_cold, a time
+  constant near 5.5 ns on C_L) still has more than 70 ns, or 13 time constants. The next share
+  opens at the rising edge 78 ns later, and the latch resets there without the chain. At ff_hot
+  the chain is shortest, but its inverter, six delay cells and AND gate follow the same CLK edge
+  as the share switch's single AND gate, so the firing comes after the switch opens, and the
+  share deck at ff_hot gave no wrong decision.
+- The six delay cells, the AND gate and the inverter stand with the clock inverter left of the
+  comparator's NMOS row, outside the latch's span. On the drawn core (make layout, extracted by
+  signoff's pex) o1, o2, p1 and p2 kept their wiring, x and y gained 1.3 fF each, lvl 2 fF, fireb
+  fell from 64.3 to 55.5 fF, and the core grew from 49486 to 53819 um2.
+- Open: the offset sigma is still above 3 mV. With the third tail unit and the delay chain the
+  offset deck gave 4.09, 3.21 and 3.21 mV at 0.05, 0.3 and 0.59 V over 20 samples at tt, and the
+  offset at 0.59 V less the offset at 0.05 V (offset_shift_mv) had a sigma of 1.70 mV
+  (comparator_offset, tt). The earlier 3.56, 2.56 and 2.56 mV came from other draws, because the
+  new instances move the order of the mismatch draws. In scratch copies of the comparator with
+  the new instances placed last, so that every other device drew the same mismatch, the old and
+  the new comparator gave the same offset at 0.05 V in all 4 samples run (tt), and at 0.3 and
+  0.59 V the same or 1 mV apart, which is the deck's step. The other corners were not run with the
+  new comparator. No sizing for a lower offset was simulated; the notes above on longer loads
+  still hold.
 
 DAC
 ---
@@ -267,14 +353,60 @@ Layout
 - After the pump capacitor grew, the gsh pump's bottom-plate column fell where the vdd well's tie
   was placed. The tie moved left, and its well came within 0.4 um of the boosted well (NW.b). The
   vdd well group now starts 5 um after the boosted one.
-- Open: on the drawn core the channel decks converted the four Inject levels to codes 0, 247, 564
-  and 807 at tt and 55, 259, 593 and 830 at ss_hot (at the ratio bench's best codes, 34 at both),
-  against 136, 374, 620 and 860 on the schematics, and to 0 at every level at ff_hot (bench runs,
-  extracted core). The DAC benches on the same core pass. The comparator inside the extracted
-  core, run alone in a scratch copy of the comparator bench (DAC idle, the bench's own C_L model
-  still on lvl beside the core's), gave the same output for every decision, 3 of 6 wrong at
-  0.25 LSB at each corner, so the drawn comparator is the first suspect. The cause is not isolated,
-  and the channel decks keep the schematics.
+- On the drawn core the comparator decided wrongly. Run alone inside the extracted core it gave
+  the same output for every decision, took 2.6 ns to decide at tt against 0.9 ns on the schematic
+  and kicked its held input by 2.1 mV at each firing (a scratch copy of the comparator bench with
+  sar_core in place of the comparator), and in the channel it converted the four Inject levels to
+  codes 0, 247, 564 and 807 at tt and to 0 at every level at ff_hot. Its nets shared the channel's
+  tracks with everything else. done ran beside y (10.6 fF) and en beside dn1 (10.8 fF), and the
+  latch node o1 ran the whole comparator's length with 18 fF to VDD and 18 fF to the DAC's share
+  gate. The comparator's analog pairs and bias nets now run on a band of their own nearest the
+  devices, each track between two grounded shields, and the latch's devices stand on either side
+  of the SR latch's cells so that o1, o2, p1 and p2 stay short. The kick fell to 144 uV.
+- With the band in place the comparator still had 7.0, 6.0 and 5.0 mV of offset at 0.05, 0.3 and
+  0.59 V with no mismatch (a scratch copy of the offset bench on the extracted core, tt), against
+  none on the schematic. The second net of each pair sat two track pitches higher, so its columns
+  were longer, and in the device rows the two halves of a pair had different neighbours (p2 beside
+  inp, o2 beside a VDD tie, x beside the NMOS pair's tail, inp beside the bias branch). The nodes
+  differed by 0.2 to 1.8 fF. Adding the missing capacitance to o1, p1, x and dn1 in the extracted
+  netlist removed the offset, so the layout was made to match instead. The columns of a pair's
+  lower net now run on to its partner's track, and the rows are ordered so that both nets of every
+  pair see the same neighbours (the StrongARM's tail is split in two halves, one with each side's
+  PMOS). The nets of each pair now agree within 0.07 fF against every other net. The offset is
+  -0.11, -0.13 and -0.06 mV at the three levels (a scratch copy of the offset bench with a 0.05 mV
+  step, extracted, tt), and the comparator bench's six decisions at 0.25 LSB are right with the
+  core in place of the comparator. The decision takes 4.4 ns at tt against 1.0 ns on the
+  schematic, with 35 fF of wiring on o1 and o2 and 45 fF on x and y.
+- The en edge kicked the held input by 0.37 mV. en's track ran beside the StrongARM's tail, which
+  floats while the latch is reset, and the tail's column stood beside inp's. The tail now runs in
+  the band, and each input pair follows a device that ends on its own tail, so that inp and lvl
+  carry the same wiring to the comparator's nodes.
+- With the comparator's wiring mended the channel on the drawn core converts, but not yet well
+  enough. At trim code 32 the four Inject levels gave codes 145, 384, 653 and 890 at tt (fit 9.8
+  LSB), 131, 362, 658 and 891 at ss_hot (19.7 LSB) and 155, 396, 653 and 891 at ff_hot (6 LSB),
+  against 136, 375, 621 and 861 on the schematics at tt (channel bench runs on an earlier step of
+  the same wiring, whose offset was within 0.5 mV). In a probed frame at 0.33 V the wrong
+  decisions are all ones, taken with top - lvl at -5.7 mV (tt) and -10 to -14 mV (ss_hot). Between
+  two firings C_L is cleared to 0 V while top stays near 0.37 V, and the next share brings lvl
+  back within the clock's high half. The input stage, whose outputs now carry about 45 fF of
+  wiring, has not recovered from that swing when the comparator fires, and the decision also takes
+  4.4 ns, while the firing kicks top by up to 1.9 mV and the share switch's opening moves lvl by 2
+  mV. With the wiring of x, y, dn1 and dn2 taken out of the extracted netlist, the same frame at
+  ss_hot decided all ten times right and gave code 634 (the schematic gives 632 at tt), and with
+  all of the comparator's wiring taken out, 628. The comparator bench does not see this, because
+  its inputs never swing between decisions. The channel decks keep the schematics until the input
+  stage is fast enough on the drawn core.
+- The band first took the channel's lowest rows over its whole length and raised the arrays by
+  13 um. The columns of every other net grew with it. The boosted VREF switch's gate and pump then
+  carried more wiring, and C_R reached only 0.59596 V at ss_cold (ratio bench, no mismatch), and
+  the untrimmed error moved from -0.24% to -0.68% at tt as C_R's switch columns grew. Other nets
+  now share the band's rows outside the shields' span, so the pumps keep their low tracks and the
+  arrays stand 6 um higher than before. C_R reaches VREF at the four corners again. The Metal4 plate
+  on C_R's top is now 29 x 12.5 um, and the untrimmed error is -0.15% (tt), +0.03% (ss_cold),
+  -0.005% (ss_hot) and -0.23% (ff_hot), with best codes 32 to 34 (ratio bench, no mismatch).
+  With the smaller plate the planted layout fault (the plate strapped to lvl) moves the error to
+  only +4.25% at tt, +4.63% at ff_hot and +4.04% at ss_hot, so the core's ratio row catches it
+  with little to spare.
 
 Benches
 -------

@@ -1,50 +1,79 @@
 # COMPARATOR DEVICES
-# Flattened from the comparator subcircuit. Each input device is split in two halves for an
-# ABBA row, which LVS merges back.
+# Flattened from the comparator subcircuit. Each input device is split in two halves for an ABBA
+# row, which LVS merges back. The rows are ordered so that the two nets of every pair have the
+# same neighbours: each half of the StrongARM's PMOS (half of the tail, cross-coupled device,
+# input device) is drawn the same way, the loads and the latch follow a device that ends on
+# ground, and the input pair follows one that ends on its own tail. With the nets of a pair
+# unequal by 0.2 to 1.8 fF the drawn comparator had 5 to 7 mV of offset. The NMOS row ends with
+# the latch's NMOS and the PMOS row starts with its PMOS, on either side of the SR latch's cells,
+# so that the latch nodes (o1, o2, p1, p2) stay a few microns long.
 set comp_nmos {
     {cMTB lv_nmos 0.4 2 cmp_tnx nbias vss vss}
-    {cMTT lv_nmos 3.2 1 cmp_tn nbias cmp_tnx vss}
-    {cMBB lv_nmos 0.2 2 cmp_rx nbias vss vss}
     {cMBT lv_nmos 1.6 1 cmp_pbias nbias cmp_rx vss}
+    {cMTT lv_nmos 3.2 1 cmp_tnx nbias cmp_tn vss}
     {cMN1a lv_nmos 2 2 cmp_dn1 inp cmp_tn vss}
     {cMN2a lv_nmos 2 2 cmp_dn2 lvl cmp_tn vss}
     {cMN2b lv_nmos 2 2 cmp_dn2 lvl cmp_tn vss}
     {cMN1b lv_nmos 2 2 cmp_dn1 inp cmp_tn vss}
+    {cMBB lv_nmos 0.2 2 cmp_rx nbias vss vss}
     {cML1 lv_nmos 2 2 cmp_x cmp_x vss vss}
-    {cML2 lv_nmos 2 2 cmp_y cmp_y vss vss}
     {cMX1 lv_nmos 1.4 2 cmp_x cmp_y vss vss}
     {cMX2 lv_nmos 1.4 2 cmp_y cmp_x vss vss}
+    {cML2 lv_nmos 2 2 cmp_y cmp_y vss vss}
+    {cMRA lv_nmos 0.3 0.13 cmp_p1 cmp_fireb vss vss}
+    {cMRC lv_nmos 0.3 0.13 cmp_o1 cmp_fireb vss vss}
     {cMNA lv_nmos 1 0.13 cmp_o1 cmp_o2 vss vss}
     {cMNB lv_nmos 1 0.13 cmp_o2 cmp_o1 vss vss}
-    {cMRA lv_nmos 0.3 0.13 cmp_p1 cmp_fireb vss vss}
-    {cMRB lv_nmos 0.3 0.13 cmp_p2 cmp_fireb vss vss}
-    {cMRC lv_nmos 0.3 0.13 cmp_o1 cmp_fireb vss vss}
     {cMRD lv_nmos 0.3 0.13 cmp_o2 cmp_fireb vss vss}
+    {cMRB lv_nmos 0.3 0.13 cmp_p2 cmp_fireb vss vss}
 }
 set comp_pmos {
+    {cMLTa lv_pmos 1 0.13 cmp_tl cmp_fireb vdd vdd}
+    {cMCA lv_pmos 1 0.13 cmp_o1 cmp_o2 cmp_p1 vdd}
+    {cMLA lv_pmos 2 0.5 cmp_p1 cmp_x cmp_tl vdd}
+    {cMLTb lv_pmos 1 0.13 cmp_tl cmp_fireb vdd vdd}
+    {cMCB lv_pmos 1 0.13 cmp_o2 cmp_o1 cmp_p2 vdd}
+    {cMLB lv_pmos 2 0.5 cmp_p2 cmp_y cmp_tl vdd}
     {cMPD lv_pmos 1 2 cmp_pbias cmp_pbias vdd vdd}
     {cMPT1 lv_pmos 1 2 cmp_tp cmp_pbias vdd vdd}
-    {cMPT2 lv_pmos 1 2 cmp_tp cmp_pbias vdd vdd}
+    {cMPT3 lv_pmos 1 2 cmp_tp cmp_pbias vdd vdd}
+    {cMO1 lv_pmos 2 2 cmp_x cmp_dn1 vdd vdd}
+    {cMD1 lv_pmos 2 2 cmp_dn1 cmp_dn1 vdd vdd}
+    {cMD2 lv_pmos 2 2 cmp_dn2 cmp_dn2 vdd vdd}
+    {cMO2 lv_pmos 2 2 cmp_y cmp_dn2 vdd vdd}
+    {cMPT2 lv_pmos 1 2 vdd cmp_pbias cmp_tp vdd}
     {cMP1a lv_pmos 2 1 cmp_y inp cmp_tp vdd}
     {cMP2a lv_pmos 2 1 cmp_x lvl cmp_tp vdd}
     {cMP2b lv_pmos 2 1 cmp_x lvl cmp_tp vdd}
     {cMP1b lv_pmos 2 1 cmp_y inp cmp_tp vdd}
-    {cMD1 lv_pmos 2 2 cmp_dn1 cmp_dn1 vdd vdd}
-    {cMO1 lv_pmos 2 2 cmp_x cmp_dn1 vdd vdd}
-    {cMD2 lv_pmos 2 2 cmp_dn2 cmp_dn2 vdd vdd}
-    {cMO2 lv_pmos 2 2 cmp_y cmp_dn2 vdd vdd}
-    {cMLT lv_pmos 2 0.13 cmp_tl cmp_fireb vdd vdd}
-    {cMLA lv_pmos 2 0.5 cmp_p1 cmp_x cmp_tl vdd}
-    {cMLB lv_pmos 2 0.5 cmp_p2 cmp_y cmp_tl vdd}
-    {cMCA lv_pmos 1 0.13 cmp_o1 cmp_o2 cmp_p1 vdd}
-    {cMCB lv_pmos 1 0.13 cmp_o2 cmp_o1 cmp_p2 vdd}
+}
+# The clock's cells stand left of the NMOS row, outside the latch's span. Each input inverter of
+# the SR latch follows the NAND gate that its own output drives, so that o1 and o2 see the same
+# neighbours.
+set comp_clock_cells {
+    {cICK inv_1 {Y cmp_clkn A clk}}
+    {cID1 dlygate4sd3_1 {X cmp_clkd1 A cmp_clkn}}
+    {cID2 dlygate4sd3_1 {X cmp_clkd2 A cmp_clkd1}}
+    {cID3 dlygate4sd3_1 {X cmp_clkd3 A cmp_clkd2}}
+    {cID4 dlygate4sd3_1 {X cmp_clkd4 A cmp_clkd3}}
+    {cID5 dlygate4sd3_1 {X cmp_clkd5 A cmp_clkd4}}
+    {cID6 dlygate4sd3_1 {X cmp_clkd A cmp_clkd5}}
+    {cIFR and3_1 {X cmp_fire A en B cmp_clkn C cmp_clkd}}
+    {cIFB inv_1 {Y cmp_fireb A cmp_fire}}
 }
 set comp_cells {
-    {cICK inv_1 {Y cmp_clkn A clk}}
-    {cIFR nand2_1 {Y cmp_fireb A en B cmp_clkn}}
-    {cIS1 inv_1 {Y cmp_s1n A cmp_o1}}
-    {cIS2 inv_1 {Y cmp_s2n A cmp_o2}}
-    {cIQ nand2_1 {Y comp A cmp_s2n B cmp_outb}}
     {cIQB nand2_1 {Y cmp_outb A cmp_s1n B comp}}
+    {cIS1 inv_1 {Y cmp_s1n A cmp_o1}}
+    {cIQ nand2_1 {Y comp A cmp_s2n B cmp_outb}}
+    {cIS2 inv_1 {Y cmp_s2n A cmp_o2}}
     {cIDN nand2_1 {Y done A cmp_s1n B cmp_s2n}}
 }
+
+# The comparator's analog pairs and its bias nets run on their own band of channel tracks,
+# nearest the devices, each between two grounded shields. With shared tracks, done ran beside y
+# (10.6 fF) and en beside dn1 (10.8 fF), which kicked the held input by 2 mV at each firing; with
+# the two nets of a pair side by side, o1 and o2 shared 10 fF and x and y 14 fF, which slowed the
+# decision from 0.9 to 2.8 ns.
+set comp_band {shield cmp_x shield cmp_y shield cmp_dn1 shield cmp_dn2 shield cmp_o1 shield cmp_o2 shield cmp_p1 shield cmp_p2 shield cmp_tl shield cmp_pbias shield cmp_tp shield cmp_tn shield}
+# nets whose two tracks run over the same length
+set comp_pairs {cmp_x cmp_y cmp_dn1 cmp_dn2 cmp_o1 cmp_o2 cmp_p1 cmp_p2}

@@ -218,10 +218,11 @@ proc cell_row {cells x0 base} {
 
 # CHANNEL
 # Metal4 tracks, shared by nets whose spans do not overlap. The nets of the capacitor arrays
-# get tracks of their own, two apart, next to the arrays. Pins rise on metal3 from below or
-# fall from above.
-proc assign_tracks {y0 critical} {
-    global pins
+# get tracks of their own, two apart, next to the arrays. The comparator's analog pairs take a
+# band of their own nearest the devices (comp_band, with grounded shields). Pins rise on metal3
+# from below or fall from above.
+proc assign_tracks {y0 critical band} {
+    global pins shields shield_span
     set span {}
     foreach p $pins {
         lassign $p net x
@@ -232,15 +233,51 @@ proc assign_tracks {y0 critical} {
             dict set span $net [list $x $x]
         }
     }
-    set order {}
-    dict for {net ab} $span { if {$net ni $critical} { lappend order [list $net {*}$ab] } }
-    set order [lsort -real -index 1 $order]
-    set ends {}
+
+    # band rows, and the shields' span between the ground columns either side of the band
     set tracks {}
+    set shields {}
+    set bx1 1e9
+    set bx2 -1e9
+    set k 0
+    foreach net $band {
+        set y [expr {$y0 + 0.6 * $k}]
+        if {$net eq "shield"} {
+            lappend shields $y
+        } else {
+            dict set tracks $net $y
+            lassign [dict get $span $net] a b
+            set bx1 [expr {min($bx1, $a)}]
+            set bx2 [expr {max($bx2, $b)}]
+        }
+        incr k
+    }
+    set grounds {}
+    foreach p $pins {
+        lassign $p net x y dir
+        if {$net eq "vss" && $dir eq "up"} { lappend grounds $x }
+    }
+    set left [lindex [lsort -real [lmap x $grounds {expr {$x < $bx1 - 0.2 ? $x : -1e9}}]] end]
+    set right [lindex [lsort -real [lmap x $grounds {expr {$x > $bx2 + 0.2 ? $x : 1e9}}]] 0]
+    if {$left < -1e8 || $right > 1e8} { error "no ground column on both sides of the comparator band" }
+    set shield_span [list $left $right]
+
+    # other nets, lowest row first; outside the shields' span they may share the band's rows
+    set band_rows [llength $band]
+    set ends {}
+    for {set k 0} {$k < $band_rows} {incr k} { lappend ends -1e9 }
+    set order {}
+    dict for {net ab} $span { if {$net ni $critical && $net ni $band} { lappend order [list $net {*}$ab] } }
+    set order [lsort -real -index 1 $order]
     foreach item $order {
         lassign $item net a b
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] > $a - 1.2} { incr k }
+        while {$k < [llength $ends]} {
+            set free [expr {[lindex $ends $k] <= $a - 1.2}]
+            if {$k < $band_rows && !($b < $left - 1.2 || $a > $right + 1.2)} { set free 0 }
+            if {$free} break
+            incr k
+        }
         if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
         dict set tracks $net [expr {$y0 + 0.6 * $k}]
     }
@@ -253,26 +290,64 @@ proc assign_tracks {y0 critical} {
     return [list $tracks [expr {$y - 1.2}]]
 }
 
-proc channel {tracks} {
-    global pins
+# The two nets of a pair in the band (comp_pairs) run over the same length, and the shields over the whole
+# comparator, tied to every ground column that rises through them
+proc channel {tracks band} {
+    global pins shields comp_pairs
+    # the columns of a pair's lower net run on to its partner's track, so that both nets carry the
+    # same metal3 and cross the same tracks
+    set reach {}
+    foreach {n m} $comp_pairs {
+        set top [expr {max([dict get $tracks $n], [dict get $tracks $m])}]
+        dict set reach $n $top
+        dict set reach $m $top
+    }
+    set extent {}
     dict for {n ty} $tracks {
+        set yc $ty
+        if {[dict exists $reach $n]} { set yc [dict get $reach $n] }
         set xs {}
         foreach p $pins {
             lassign $p net x y dir
             if {$net ne $n} continue
             lappend xs $x
             if {$dir eq "up"} {
-                rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+                rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yc + 0.15}]
             } else {
                 rect metal3 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y
             }
             via via3 $x $ty
         }
         set xs [lsort -real $xs]
-        set x1 [expr {[lindex $xs 0] - 0.15}]
-        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 1.0)}]
+        dict set extent $n [list [expr {[lindex $xs 0] - 0.15}] [expr {max([lindex $xs end] + 0.15, [lindex $xs 0] + 0.85)}]]
+    }
+    foreach {n m} $comp_pairs {
+        lassign [dict get $extent $n] x1 x2
+        lassign [dict get $extent $m] m1 m2
+        dict set extent $n [list [expr {min($x1, $m1)}] [expr {max($x2, $m2)}]]
+        dict set extent $m [dict get $extent $n]
+    }
+    dict for {n ab} $extent {
+        lassign $ab x1 x2
+        set ty [dict get $tracks $n]
         rect metal4 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
     }
+    if {[llength $shields] == 0} return
+    global shield_span
+    lassign $shield_span left right
+    set grounds {}
+    foreach p $pins {
+        lassign $p net x y dir
+        if {$net eq "vss" && $dir eq "up" && $y < [lindex $shields 0]} { lappend grounds $x }
+    }
+    set tied 0
+    foreach ys $shields {
+        rect metal4 [expr {$left - 0.15}] [expr {$ys - 0.15}] [expr {$right + 0.15}] [expr {$ys + 0.15}]
+        foreach x $grounds {
+            if {$x >= $left && $x <= $right} { via via3 $x $ys; incr tied }
+        }
+    }
+    if {$tied < 2 * [llength $shields]} { error "comparator band shields tied at $tied points" }
 }
 
 # CAPACITOR ARRAYS
@@ -337,7 +412,7 @@ proc pump_cap {name x y top bottom} {
 }
 
 set balance_w 29.0  ;# wider needs slits
-set balance_h 19.0
+set balance_h 12.5
 
 # C_R (a) and C_L (b) units, ABBA over BAAB, inside a ring of dummies tied to ground. A
 # grounded TopMetal1 strip stands between units side by side, and the TopMetal2 lines run in
@@ -635,7 +710,7 @@ foreach pump {ghi gsh} {
 # The trim switches stand under the trim array, right of the pumps. Each bank's bottom
 # plate rises on metal3 straight to its own row tracks, and only the gates, ground and ties fall
 # to the channel, which must then end below a fixed array height.
-set arrays_y 34.0
+set arrays_y 40.0
 set under_base [expr {$arrays_y + 2.0}]
 set under_jog [expr {$under_base + 6.0}]
 foreach p $pins { lappend taken [lindex $p 1] }
@@ -660,9 +735,10 @@ dict for {net xs} $link_ends {
 
 set x [cell_row $trim_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $thick_switches [expr {$x + 3.0}] $base $jog]
-set x [cell_row $comp_cells [expr {$right + 6.0}] $base]
+set x [cell_row $comp_clock_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $comp_nmos [expr {$x + 3.0}] $base $jog]
-set right [well_group $comp_pmos vdd [expr {$right + 4.0}] $base $jog]
+set x [cell_row $comp_cells [expr {$right + 6.0}] $base]
+set right [well_group $comp_pmos vdd [expr {$x + 4.0}] $base $jog]
 set x [cell_row $logic_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $flop_nmos [expr {$x + 3.0}] $base $jog]
 set right [well_group $flop_pmos vdd [expr {$right + 4.0}] $base $jog]
@@ -673,11 +749,11 @@ set dry 1
 arrays 0.0
 set dry 0
 set channel_y [expr {$jog + 1.0}]
-lassign [assign_tracks $channel_y {rtop tf inp lvl}] tracks channel_top
+lassign [assign_tracks $channel_y {rtop tf inp lvl} $comp_band] tracks channel_top
 if {$channel_top + 3.0 > $arrays_y} { error "the channel reaches [expr {$channel_top + 3.0}] um" }
 set pins [lrange $pins 0 [expr {$device_pins - 1}]]
 arrays $arrays_y
-channel $tracks
+channel $tracks $comp_band
 
 # BANK RISERS
 # The first riser of a bank climbs to every row of the bank; the others stop at the lowest.
