@@ -35,7 +35,7 @@ worst corner is given.
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
 | Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.91 LSB (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 62.7 uW (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 65.0 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
 | Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
@@ -61,9 +61,9 @@ worst corner is given.
 | DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.56 LSB (ff_hot) | dac_hold |
 | Largest gate voltage across an lv device of the DAC's boosters, ff_hot, drawn core (own row) | 1.32 V | missed, 1.64 V | dac_hold |
 | Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.73 LSB (tt) | dac_cl |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.32 to -0.01%, all 80 runs | ratio |
-| Trim codes spare at the nearer end, drawn core | 4 | 28 | ratio |
-| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.105 to 0.108%, all 80 runs | ratio |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.15 to +0.26%, all 80 runs; best codes 30 to 33 | ratio |
+| Trim codes spare at the nearer end, drawn core | 4 | 30 | ratio |
+| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.103 to 0.109%, all 80 runs | ratio |
 | sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 46262 um2 | sar_core.toml |
 | sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.24% (tt); best trim code 33 to 34, step 0.105 to 0.107% | sar_core.toml |
 | Channel at trim code 32: codes of four Inject levels rise | rising | rising at every corner | channel |
@@ -78,15 +78,20 @@ to codes 136, 375, 621 and 861, and 0.4 V on Inject to 739 in two consecutive fr
 The rows not met, and the parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
 controller's benches and flow are not built yet, and the channel decks still simulate the DAC and
-comparator schematics, not the extracted sar_core. On the drawn core the channel converted the
-Inject levels far below the schematic codes (0, 247, 564 and 807 at tt at its best code, and 0 at
-ff_hot, bench runs). In a scratch bench the comparator inside the extracted core gave the same
-output for every decision, so the drawn comparator is the first suspect (design notes). Until the
-trim procedure exists, the channel bench runs at trim code 32 and names its fit for that code, so
-the specification's linearity and monotonicity rows, which hold at the procedure's code, stay open.
-The power figure adds the controller's budgeted 10 uW, because d_cosim draws no current and the flow
-that would report the controller's power is not built yet; IBIAS comes from its own bench supply,
-and the macro's share of it is v(IBIAS) x IBIAS.
+comparator schematics, not the extracted sar_core. The drawn comparator's wiring has been mended:
+inside the extracted core it now decides right at 0.25 LSB with about 0.1 mV of offset (it had 5 to
+7 mV, and kicked its input by 2 mV, design notes). On the drawn core the channel then converted the
+Inject levels to codes within about 30 LSB of the schematic's (fit 6 to 20 LSB, bench runs), and a
+probed frame showed why: the comparator's input stage, with about 45 fF of wiring on each output,
+has not recovered from the clear of C_L when it fires. Until the trim procedure exists, the channel
+bench runs at trim code 32 and names its fit for that code, so the specification's linearity and
+monotonicity rows, which hold at the procedure's code, stay open. The power figure adds the
+controller's budgeted 10 uW, because d_cosim draws no current and the flow that would report the
+controller's power is not built yet; IBIAS comes from its own bench supply, and the macro's share of
+it is v(IBIAS) x IBIAS.
+
+The comparator fires six delay cells after the falling clock edge, once the DAC's share switch has
+dropped its charge on C_L, and resets at the rising edge without the delay.
 
 The whole-channel decks, the ratio and DAC decks, the comparator offset and share decks and the CDS
 start-up deck carry pacing sources at bench level (four in the ratio deck, two elsewhere), which
