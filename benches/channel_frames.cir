@@ -36,6 +36,15 @@ Vpace_early pace_early 0 pulse(0 1 {tclk-0.4n} 0.4n 0.4n 0.4n {tclk/2})
 Rpace_early pace_early 0 1k
 Vpace_late pace_late 0 pulse(0 1 {tclk+1.2n} 0.4n 0.4n 0.4n {tclk/2})
 Rpace_late pace_late 0 1k
+* The comparator fires about 7 ns after each falling edge of CLK (at 1.5 tclk): breakpoints every
+* 0.6 ns from 4.8 to 11.4 ns after it, where the latch, done and the clear of C_L switch. Without
+* such breakpoints 16 of 80 offset samples stopped with 'timestep too small' at the firing.
+Vpace_fire1 pace_fire1 0 pulse(0 1 {1.5*tclk+4.8n} 0.6n 0.6n 0.6n {tclk})
+Rpace_fire1 pace_fire1 0 1k
+Vpace_fire2 pace_fire2 0 pulse(0 1 {1.5*tclk+7.2n} 0.6n 0.6n 0.6n {tclk})
+Rpace_fire2 pace_fire2 0 1k
+Vpace_fire3 pace_fire3 0 pulse(0 1 {1.5*tclk+9.6n} 0.6n 0.6n 0.6n {tclk})
+Rpace_fire3 pace_fire3 0 1k
 Vrst rst_src 0 pwl(0 0 {t0-tclk/2} 0 {t0-tclk/2+20n} {vdd})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 5f

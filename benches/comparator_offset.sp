@@ -2,7 +2,7 @@ Comparator offset at three input levels
 .include ../circuits/comparator.spice
 .include ../circuits/termination.spice
 
-.param span = 12m
+.param span = 18m
 .csparam vsupply = {vdd}
 
 * SUPPLIES
@@ -35,9 +35,19 @@ Vpace_early pace_early 0 pulse(0 1 77.325n 0.4n 0.4n 0.4n 78.125n)
 Rpace_early pace_early 0 1k
 Vpace_late pace_late 0 pulse(0 1 78.925n 0.4n 0.4n 0.4n 78.125n)
 Rpace_late pace_late 0 1k
+* The latch fires about 7 ns after the falling edge of clk: breakpoints every 0.6 ns from 4.8 to
+* 11.4 ns after it. Without them 16 of 80 samples stopped with 'timestep too small' at the firing;
+* with them those 16 finished.
+Vpace_fire1 pace_fire1 0 pulse(0 1 82.925n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire1 pace_fire1 0 1k
+Vpace_fire2 pace_fire2 0 pulse(0 1 85.325n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire2 pace_fire2 0 1k
+Vpace_fire3 pace_fire3 0 pulse(0 1 87.725n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire3 pace_fire3 0 1k
 
 * INPUTS
-* Each level holds inp 12 mV below inn for two clocks, then ramps it 1 mV a clock
+* Each level holds inp 18 mV below inn for two clocks, then ramps it 1.5 mV a clock. With 12 mV and
+* 1 mV a clock, 3 of 80 samples had an offset beyond the ramp at some level and printed no value.
 Vinp psrc 0 pwl(0 {0.05-span} 468.75n {0.05-span} 4218.75n {0.05+span} 4375n {0.05+span}
 + 4385n {0.3-span} 4687.5n {0.3-span} 8437.5n {0.3+span} 8593.75n {0.3+span}
 + 8603.75n {0.59-span} 8906.25n {0.59-span} 12656.25n {0.59+span})

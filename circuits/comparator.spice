@@ -33,16 +33,20 @@ XMX1 x y vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3
 XMX2 y x vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 
 * FIRE
-* The latch fires six delay cells after the falling clock edge, so the share switch that opens on
-* the same edge has dropped its charge on C_L first. It resets at the rising edge without the
-* delay, so an enable that rises there never meets a delayed clock that is still high.
+* The latch fires about 7 ns after the falling clock edge, so the share switch that opens on the
+* same edge has dropped its charge on C_L first. It resets at the rising edge without the delay, so
+* an enable that rises there never meets a delayed clock that is still high. The delay is one
+* current-starved stage: da falls at the current of two tail-sized units (about 2 uA from nbias, so
+* it follows the reference, not the process) once clkn rises, and an inverter squares it. The six
+* kit delay cells that it replaces gave 1.9 to 3.4 ns and doubled the comparator benches'
+* timepoints. With a 1 um gate capacitor (4.7 to 5.5 ns) the share deck saw 2 wrong decisions of
+* 12 at ff_hot; with 1.2 um none at the four corners (done 7.3 to 10.3 ns after the edge).
 XICK clkn clk vdd vss sg13g2_inv_1
-XID1 clkd1 clkn vdd vss sg13g2_dlygate4sd3_1
-XID2 clkd2 clkd1 vdd vss sg13g2_dlygate4sd3_1
-XID3 clkd3 clkd2 vdd vss sg13g2_dlygate4sd3_1
-XID4 clkd4 clkd3 vdd vss sg13g2_dlygate4sd3_1
-XID5 clkd5 clkd4 vdd vss sg13g2_dlygate4sd3_1
-XID6 clkd clkd5 vdd vss sg13g2_dlygate4sd3_1
+XMDP da clkn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ restores da within 0.5 ns at the rising edge
+XMDS da clkn dx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch; the current is set below it
+XMDI dx nbias vss vss sg13_lv_nmos w=0.8u l=2u ng=1 ad=0.272p as=0.272p pd=2.48u ps=2.48u  $ two tail units' width, about 2 uA
+XMDC vss da vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 15 fF while da is above the threshold
+XIDD clkd da vdd vss sg13g2_inv_1
 XIFR fire en clkn clkd vdd vss sg13g2_and3_1
 XIFB fireb fire vdd vss sg13g2_inv_1
 

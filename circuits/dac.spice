@@ -37,9 +37,14 @@ Xclkb clkb clk vdd vss sg13g2_inv_1
 Xclkl clkl clkb vdd vss sg13g2_inv_1
 * The phases open on the flip-flops' own clock delayed by about 1 ns, after the retimed controls have
 * settled. A delay cell on CLK itself switched before clkb on the drawn core, and the VREF phase then
-* opened for 0.6 ns on the old bit at the falling edge.
-Xclkd1 clkd1 clkl vdd vss sg13g2_dlygate4sd3_1
-Xclkd clkd clkd1 vdd vss sg13g2_dlygate4sd3_1
+* opened for 0.6 ns on the old bit at the falling edge. The delay is one slow inverter on a gate
+* capacitor, squared by a kit inverter: 0.89 to 1.16 ns on both edges at tt, ss_cold and ff_hot,
+* against 0.61 to 0.96 ns from the two kit delay cells (eight stages) that it replaces, whose
+* staggered edges cost the channel's transient about 15% of its timepoints.
+XMdp clkdn clkl vdd vdd sg13_lv_pmos w=0.8u l=1.5u ng=1 ad=0.272p as=0.272p pd=2.48u ps=2.48u  $ long and weak; wider than the NMOS for equal edges
+XMdn clkdn clkl vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMdc vss clkdn vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 20 fF
+Xclkd clkd clkdn vdd vss sg13g2_inv_1
 Xclkdb clkdb clkd vdd vss sg13g2_inv_1
 Xbit bit_r bit_rb bit clkl clkb vdd vss dac_flop
 Xcharge charge_r charge_rb charge clkl clkb vdd vss dac_flop

@@ -254,6 +254,11 @@ ss_cold_bcs all finished on it, the three stopped seeds included, with -0.329 to
 31 codes spare (`signoff sim` of signoff/crossings.toml, extracted). Samples 13 to 20 and the two
 other crossings have not been run with mismatch on that core.
 
+Since then the DAC's two delay cells and the comparator's six have been replaced by one slow or
+current-starved stage each (design notes, DAC and CDS and comparator). The crossings have not been
+run on that version: every figure in this file comes from the DAC and comparator with the kit's
+delay cells.
+
 Other rows
 ----------
 

@@ -205,10 +205,10 @@ CDS and comparator
   deck, ss_cold).
 - A third PMOS tail unit (1.5 uA in place of 1 uA) speeds the stage where only the PMOS pair
   conducts. With it and a 6 ns shift the scratch deck gave no wrong decision at ss_cold (trip
-  level 0.72 mV). The comparator now fires six delay cells (sg13g2_dlygate4sd3_1) after the
-  falling clock edge, and an AND of the enable, the clock and the delayed clock resets the latch
-  at the rising edge without waiting for the chain. An enable that rises at a rising edge
-  therefore never meets a delayed clock that is still high.
+  level 0.72 mV). The comparator then fired six delay cells (sg13g2_dlygate4sd3_1) after the
+  falling clock edge (a starved stage since, below), and an AND of the enable, the clock and the
+  delayed clock resets the latch at the rising edge without waiting for the delay. An enable that
+  rises at a rising edge therefore never meets a delayed clock that is still high.
 - The comparator bench's operating point failed at ss_cold with the delay chain ('timestep too
   small'). The comparator and offset benches now start from zero volts like the share deck, with
   the filter nodes at the reference level from a 200 ns first run. With a 10 ns first step the
@@ -230,8 +230,8 @@ CDS and comparator
   the chain is shortest, but its inverter, six delay cells and AND gate follow the same CLK edge
   as the share switch's single AND gate, so the firing comes after the switch opens, and the
   share deck at ff_hot gave no wrong decision.
-- The six delay cells, the AND gate and the inverter stand with the clock inverter left of the
-  comparator's NMOS row, outside the latch's span. On the drawn core (make layout, extracted by
+- The six delay cells, the AND gate and the inverter stood with the clock inverter left of the
+  comparator's NMOS row (the starved stage and its inverter stand there now), outside the latch's span. On the drawn core (make layout, extracted by
   signoff's pex) o1, o2, p1 and p2 kept their wiring, x and y gained 1.3 fF each, lvl 2 fF, fireb
   fell from 64.3 to 55.5 fF, and the core grew from 49486 to 53819 um2.
 - Open: the offset sigma is still above 3 mV. With the third tail unit and the delay chain the
@@ -244,6 +244,28 @@ CDS and comparator
   0.59 V the same or 1 mV apart, which is the deck's step. The other corners were not run with the
   new comparator. No sizing for a lower offset was simulated; the notes above on longer loads
   still hold.
+- The six delay cells doubled the timepoints of the comparator decks (20486 to 43494 in the offset
+  deck at tt, no mismatch, 24 s to 82 s of analysis) and made the whole-channel decks about 45%
+  slower, because each cell switches four stages one after another at every firing. The firing
+  delay is now one current-starved stage: once clkn rises, da (a 1.2/1.2 um gate capacitor) falls
+  at the current of a 0.8/2 um device on nbias, about 2 uA, and a kit inverter squares it. Its
+  current follows the reference, so the delay moves little with the corner. With a 1 um capacitor
+  the delay was 4.7 to 5.5 ns from clkn to fire at the four corners (offset deck, no mismatch;
+  32 to 37 s of analysis), but the share deck then saw 2 wrong decisions of 12 at ff_hot (once the
+  DAC's own delay had also changed, below); with 1.2 um the delay is 6.5 to 7.6 ns, the share deck
+  gives no wrong decision at the four corners (trip levels 469, 656, 594 and 781 uV above C_L's
+  settled level at tt, ss_cold, ss_hot and ff_hot; done 7.3 to 10.3 ns after the clock edge), and
+  the comparator's rows hold (comparator_share and comparator, schematic, bench runs).
+- The firing then fell outside the pacing windows around the clock edges, and 16 of 80 offset
+  samples (1 mV ramp) stopped with 'timestep too small' 3.5 to 5.8 ns after the falling edge, at
+  the firing. Breakpoints every 0.6 ns from 4.8 to 11.4 ns after each falling edge, added to the
+  offset deck, the CDS decks' comparator load and the channel decks, let those 16 samples finish
+  (direct ngspice runs of the generated decks). They add about 5% to a frame's analysis time
+  (315 s against 298 s with three sources at 0.4 ns spacing, frame at tt).
+- The offset deck ramped 12 mV either side of the trip point; with the new instances the mismatch
+  draws changed and 3 of 80 samples had an offset beyond 12 mV at some level (up to 13.4 mV at
+  0.05 V), which printed no value. It now ramps 18 mV either side at 1.5 mV a clock, over the same
+  number of clocks. The step adds about 0.43 mV rms to each offset, under 2% of a 3 mV sigma.
 
 DAC
 ---
@@ -293,6 +315,15 @@ DAC
   run). The phases now open on the flip-flops' own clock (clkl) delayed by two dlygate4sd3 cells,
   about 1 ns, after the retimed controls have settled. After the same share C_R then holds 0.29835 V
   and C_L 0.29829 V (dac_hold at tt, extracted), and the drawn core still passes DRC and LVS.
+- The two dlygate4sd3 cells that delay the phases switch eight stages one after another at every
+  clock edge. Replacing them by a plain buffer cut a frame's timepoints by 15% (30463 to 25840,
+  298 to 252 s of analysis, frame at tt, scratch copy), so the delay is now one slow inverter
+  (0.8/1.5 um PMOS, 0.3/1.5 um NMOS) on a 1.2/1.2 um gate capacitor, squared by a kit inverter:
+  0.89 to 1.16 ns on both edges at tt, ss_cold and ff_hot against 0.61 to 0.96 ns for the two cells
+  (transient of the two side by side). On the extracted core the DAC rows hold as before: share
+  settling 1.2 to 2.0 uV, retiming shift 0.3 to 3.6 uV, bit margin 4.32 to 4.78 ns (dac_timing),
+  hold drift 0.35 to 0.59 LSB (dac_hold), untrimmed ratio -0.13 to +0.11% with best codes 31 to 33
+  (ratio, no mismatch), four corners, bench runs.
 
 Layout
 ------

@@ -47,17 +47,22 @@ set comp_pmos {
     {cMP2b lv_pmos 2 1 cmp_x lvl cmp_tp vdd}
     {cMP1b lv_pmos 2 1 cmp_y inp cmp_tp vdd}
 }
+# The firing delay's starved stage stands left of the clock's cells: a switch and a current source
+# that discharge da, its gate capacitor, and the PMOS that restores it.
+set comp_delay_nmos {
+    {cMDS lv_nmos 0.5 0.13 cmp_da cmp_clkn cmp_dx vss}
+    {cMDI lv_nmos 0.8 2 cmp_dx nbias vss vss}
+    {cMDC lv_nmos 1.2 1.2 vss cmp_da vss vss}
+}
+set comp_delay_pmos {
+    {cMDP lv_pmos 0.5 0.13 cmp_da cmp_clkn vdd vdd}
+}
 # The clock's cells stand left of the NMOS row, outside the latch's span. Each input inverter of
 # the SR latch follows the NAND gate that its own output drives, so that o1 and o2 see the same
 # neighbours.
 set comp_clock_cells {
     {cICK inv_1 {Y cmp_clkn A clk}}
-    {cID1 dlygate4sd3_1 {X cmp_clkd1 A cmp_clkn}}
-    {cID2 dlygate4sd3_1 {X cmp_clkd2 A cmp_clkd1}}
-    {cID3 dlygate4sd3_1 {X cmp_clkd3 A cmp_clkd2}}
-    {cID4 dlygate4sd3_1 {X cmp_clkd4 A cmp_clkd3}}
-    {cID5 dlygate4sd3_1 {X cmp_clkd5 A cmp_clkd4}}
-    {cID6 dlygate4sd3_1 {X cmp_clkd A cmp_clkd5}}
+    {cIDD inv_1 {Y cmp_clkd A cmp_da}}
     {cIFR and3_1 {X cmp_fire A en B cmp_clkn C cmp_clkd}}
     {cIFB inv_1 {Y cmp_fireb A cmp_fire}}
 }

@@ -41,6 +41,9 @@ set dac_mos {
     {en_M6 lv_pmos 0.6 0.13 en_sx clkl en_s1p vdd}
     {en_M7 lv_nmos 0.3 0.13 en_sx clkb en_s1n vss}
     {en_M8 lv_nmos 0.3 0.13 en_s1n en_mx vss vss}
+    {dly_Mdp lv_pmos 0.8 1.5 clkdn clkl vdd vdd}
+    {dly_Mdn lv_nmos 0.3 1.5 clkdn clkl vss vss}
+    {dly_Mdc lv_nmos 1.2 1.2 vss clkdn vss vss}
     {ghi_M1 lv_pmos 0.5 0.13 ghi_ct ghi vdd ghi_ct}
     {ghi_M2 lv_pmos 1 0.13 ghi hi_onb ghi_ct ghi_ct}
     {ghi_M3 lv_nmos 1 0.13 ghi_cb ghi vref vss}
@@ -84,8 +87,7 @@ set dac_mos {
 set dac_cells {
     {clkb inv_1 {Y clkb A clk}}
     {clkl inv_1 {Y clkl A clkb}}
-    {clkd1 dlygate4sd3_1 {X clkd1 A clkl}}
-    {clkd dlygate4sd3_1 {X clkd A clkd1}}
+    {clkd inv_1 {Y clkd A clkdn}}
     {clkdb inv_1 {Y clkdb A clkd}}
     {bit_qb inv_1 {Y bit_rb A bit_sx}}
     {bit_q inv_1 {Y bit_r A bit_rb}}

@@ -735,6 +735,8 @@ dict for {net xs} $link_ends {
 
 set x [cell_row $trim_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $thick_switches [expr {$x + 3.0}] $base $jog]
+set right [nmos_group $comp_delay_nmos [expr {$right + 4.0}] $base $jog]
+set right [well_group $comp_delay_pmos vdd [expr {$right + 4.0}] $base $jog]
 set x [cell_row $comp_clock_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $comp_nmos [expr {$x + 3.0}] $base $jog]
 set x [cell_row $comp_cells [expr {$right + 6.0}] $base]

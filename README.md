@@ -90,12 +90,16 @@ controller's budgeted 10 uW, because d_cosim draws no current and the flow that 
 controller's power is not built yet; IBIAS comes from its own bench supply, and the macro's share of
 it is v(IBIAS) x IBIAS.
 
-The comparator fires six delay cells after the falling clock edge, once the DAC's share switch has
-dropped its charge on C_L, and resets at the rising edge without the delay.
+The comparator fires about 7 ns after the falling clock edge, through one current-starved stage on
+its own bias, once the DAC's share switch has dropped its charge on C_L, and resets at the rising
+edge without the delay. The DAC's phases open about 1 ns after its local clock, through one slow
+inverter. Each replaced a chain of kit delay cells whose staggered stages made every transient
+take more time steps (design notes).
 
 The whole-channel decks, the ratio and DAC decks, the comparator offset and share decks and the CDS
 start-up deck carry pacing sources at bench level (four in the ratio deck, two elsewhere), which
-place time-step breakpoints around every clock edge. Without them ngspice stopped with 'timestep too
+place time-step breakpoints around every clock edge; the decks in which the comparator fires carry
+three more around each firing. Without them ngspice stopped with 'timestep too
 small' at a clock edge (design notes).
 
 Four crossing corners that the sign-off leaves out (ff at 1.08 V and 85 C, ss at 1.08 V and -40 C
