@@ -6,7 +6,7 @@ pulskip channel: four Inject levels across the unity-gain range at gain 1
 .param vinj=0.6 inject1=0.05 inject2=0.19 inject3=0.33 inject4=0.47 inject5=0 inject6=0 inject7=0
 .param vg_ped=1.70 sensor1=0 sensor2=0 sensor3=0 sensor4=0 sensor5=0 sensor6=0 sensor7=0
 .include channel_frames.cir
-* ngspice sets trtol to 1 by itself when XSPICE devices are present, so the deck sets none
+* channel_frames.cir sets the options, xtrtol among them
 .include channel_measures.cir
 .save v(inj) v(in) i(Vcount)
 .tran 1n 45.1u 0 10n

@@ -8,7 +8,13 @@
 * deck's .tran) left the DAC levels at the ten firings of a frame within 1 uV and the held node within
 * 82 uV (frame at tt). KLU is left out: with it the operating point at ss_cold fails.
 * rshunt (1 TOhm on every node, under 1 pA) lets the operating point converge at ss_cold and keeps gain10 from stalling in the warm-up
-.options method=gear reltol=1e-3 rshunt=1e12
+* ngspice sets trtol to 1 when XSPICE devices are present (the controller, the bridges); xtrtol=2
+* sets 2. Against a run with chgtol 1e-16, which the tool notes found within 2 uV of the reltol 1e-4
+* reference on a held node (a reltol 1e-4 run now fails its operating point), the DAC levels at the
+* 55 falling edges of the conversion stayed within 1.7 uV with xtrtol 2 and within 1.6 uV without it,
+* and the held node within 52.6 and 45.4 uV (mean 3.1 and 2.4 uV), for 19% fewer time points
+* (frame at tt). xtrtol=3 shifted the held node by 52 uV on average and is not used.
+.options method=gear reltol=1e-3 rshunt=1e12 xtrtol=2
 
 * SUPPLIES, REFERENCE AND BIAS
 Vdd vdd 0 {vdd}

@@ -491,6 +491,17 @@ Benches
   transients) record one frame at ss_hot whose last decision changed with a 10 ns step although
   top - lvl was -379 uV at its firing in both runs; that is the comparator deciding while the share
   switch's charge lands (review finding R8).
+- With the single-stage delays in the comparator and the DAC the comparison was repeated on the
+  frame deck at tt, with the DAC level (lvl) and the held node (top) read 5 ns after each of the 55
+  falling edges of the conversion. A reltol 1e-4 run now fails its operating point (also with gmin
+  1e-12 and more iterations), so the reference is a run with chgtol 1e-16 and the 10 ns step, which
+  the tool notes found within 2 uV of the reltol 1e-4 reference on a held node (90131 points, 695 s).
+  Against it the deck as it was (reltol 1e-3) held lvl within 1.6 uV and top within 45.4 uV (mean
+  2.4 uV, 31359 points, 344 s); with xtrtol 2, lvl within 1.7 uV and top within 52.6 uV (mean
+  3.1 uV, 25553 points, 293 s); with xtrtol 3, lvl within 1.7 uV and top within 96.5 uV (mean
+  52.4 uV, 23278 points). All runs ran side by side on a loaded machine. The earlier comparison
+  above (121 uV for xtrtol 2) was made on the circuit with the kit's delay cells and against the
+  reltol 1e-4 run. The channel decks now set xtrtol 2.
 
 - The ratio bench gave no value in 21 of its 80 mismatch runs. At ss_cold 16 of 20 runs failed
   their operating point; with rshunt (1 TOhm from every node to ground), as in the channel decks,
