@@ -45,7 +45,7 @@ XICK clkn clk vdd vss sg13g2_inv_1
 XMDP da clkn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ restores da within 0.5 ns at the rising edge
 XMDS da clkn dx vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ switch; the current is set below it
 XMDI dx nbias vss vss sg13_lv_nmos w=0.8u l=2u ng=1 ad=0.272p as=0.272p pd=2.48u ps=2.48u  $ two tail units' width, about 2 uA
-XMDC vss da vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 15 fF while da is above the threshold
+XMDC vss da vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 18 fF while da is above the threshold (12 fF at 0.3 V)
 XIDD clkd da vdd vss sg13g2_inv_1
 XIFR fire en clkn clkd vdd vss sg13g2_and3_1
 XIFB fireb fire vdd vss sg13g2_inv_1

@@ -43,7 +43,7 @@ Xclkl clkl clkb vdd vss sg13g2_inv_1
 * staggered edges cost the channel's transient about 15% of its timepoints.
 XMdp clkdn clkl vdd vdd sg13_lv_pmos w=0.8u l=1.5u ng=1 ad=0.272p as=0.272p pd=2.48u ps=2.48u  $ long and weak; wider than the NMOS for equal edges
 XMdn clkdn clkl vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMdc vss clkdn vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 20 fF
+XMdc vss clkdn vss vss sg13_lv_nmos w=1.2u l=1.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ gate capacitor, about 18 fF above the threshold (12 fF at 0.3 V)
 Xclkd clkd clkdn vdd vss sg13g2_inv_1
 Xclkdb clkdb clkd vdd vss sg13g2_inv_1
 Xbit bit_r bit_rb bit clkl clkb vdd vss dac_flop

@@ -130,6 +130,16 @@ CDS and comparator
   clock later. In the last whole run the same level gave the same code twice at all four corners,
   the gain-10 slope at tt rose from 18.47 to 18.81 LSB (frames 2 to 4 read 1 to 2 LSB lower before),
   and the worst ghost went from 0.032 to 0.042 LSB (ss_cold).
+- With the single-stage delays (below) channel_repeat gave 734 then 736 at ss_hot and 745 then 744
+  at ff_hot, and the same code twice at tt (741) and ss_cold (734) (whole run). A scratch copy of
+  the deck with a third frame at 0.40 V, and the held node, VP and the negative rail read in each
+  frame, gave 741, 741, 741 at tt, 734, 736, 736 at ss_hot and 745, 744, 744 at ff_hot: the second
+  and third frames agree, and the first frame after the 32 clocks of reset differs. In that frame
+  the held node sat 77, 96 and 67 uV lower than in the next (0.13 to 0.16 LSB) and VP at clock 8
+  125 to 387 uV higher, while the negative rail agreed within 0.1 mV. At ss_hot the small shift
+  crosses the carry into 736, where the untrimmed DAC (code 32) takes its larger steps. The cause of
+  the first frame's offset (the bias filter or the preamp's reset state after the operating point)
+  is not isolated; the row still compares the first two frames.
 - A kit latch on the inverted clock first served in place of that flip-flop. It closed at the same
   rising edge that raised its input, and the 12.8 MHz channel deck stopped with 'timestep too small'
   at its first clock edge (79 ns at tt); the flip-flop samples an input that has been steady for
@@ -252,7 +262,8 @@ CDS and comparator
   current follows the reference, so the delay moves little with the corner. With a 1 um capacitor
   the delay was 4.7 to 5.5 ns from clkn to fire at the four corners (offset deck, no mismatch;
   32 to 37 s of analysis), but the share deck then saw 2 wrong decisions of 12 at ff_hot (once the
-  DAC's own delay had also changed, below); with 1.2 um the delay is 6.5 to 7.6 ns, the share deck
+  DAC's own delay had also changed, below); with 1.2 um the delay is 6.1 to 7.6 ns (offset decks of
+  20 mismatch samples at the four corners, direct ngspice runs), the share deck
   gives no wrong decision at the four corners (trip levels 469, 656, 594 and 781 uV above C_L's
   settled level at tt, ss_cold, ss_hot and ff_hot; done 7.3 to 10.3 ns after the clock edge), and
   the comparator's rows hold (comparator_share and comparator, schematic, bench runs).
@@ -260,7 +271,9 @@ CDS and comparator
   samples (1 mV ramp) stopped with 'timestep too small' 3.5 to 5.8 ns after the falling edge, at
   the firing. Breakpoints every 0.6 ns from 4.8 to 11.4 ns after each falling edge, added to the
   offset deck, the CDS decks' comparator load and the channel decks, let those 16 samples finish
-  (direct ngspice runs of the generated decks). They add about 5% to a frame's analysis time
+  (direct ngspice runs of the generated decks; first at 0.4 ns spacing with the 1 um capacitor, then
+  at the present 0.6 ns spacing with the 1.2 um one, and the 80 samples of the offset deck ran
+  through with the latter in `signoff sim`). They add about 5% to a frame's analysis time
   (315 s against 298 s with three sources at 0.4 ns spacing, frame at tt).
 - The offset deck ramped 12 mV either side of the trip point; with the new instances the mismatch
   draws changed and 3 of 80 samples had an offset beyond 12 mV at some level (up to 13.4 mV at

@@ -139,8 +139,11 @@ in signoff/pending with their reasons.
        simulated microsecond.
      - high
      - The channel decks take a 10 ns largest step, which left the DAC levels at the firings within 1
-       uV of a reltol 1e-4 reference and cut the CPU of one frame by 27%. KLU and a looser trtol were
-       measured and not kept (design notes).
+       uV of a reltol 1e-4 reference and cut the CPU of one frame by 27%, and xtrtol 2, which left
+       them within 1.7 uV of a chgtol 1e-16 run for 19% fewer time points. The comparator's firing
+       delay and the DAC's phase delay are single stages in place of chains of kit delay cells,
+       which had doubled the comparator decks' time points. KLU was measured and not kept (design
+       notes).
      - The README's run time; open in signoff/pending (ci_time).
    * - R3
      - The CDS benches loaded the held node with a stand-in, not the comparator; with it, V_ZERO
@@ -154,10 +157,12 @@ in signoff/pending with their reasons.
      - Comparator offset sigma 3.5 to 4.3 mV against 3 mV, and no figure for its change with the common
        mode.
      - high
-     - Open. The offset deck is paced and prints offset_shift_mv for each sample; the stage loads and
-       the latch dominate the offset, and longer loads make the comparator remember the previous input.
-     - Rows comparator_offset_005, _030 and _059 (reported until met); open in signoff/pending
-       (comparator_offset).
+     - Open for the offset at each level. The offset deck is paced and prints offset_shift_mv for each
+       sample, whose sigma (1.7 to 2.0 mV at the four corners) meets the 3 mV budget; the stage loads
+       and the latch dominate the offset, and longer loads make the comparator remember the previous
+       input.
+     - Row comparator_offset_shift at every corner; rows comparator_offset_005, _030 and _059
+       (reported until met), open in signoff/pending (comparator_offset).
    * - R5
      - The comparator's input is a level-dependent part of C_L, unmeasured, and it put the best trim
        code at 7 to 15.
@@ -181,9 +186,11 @@ in signoff/pending with their reasons.
    * - R8
      - The comparator fires at the same edge that opens the share switch.
      - medium
-     - Open. A bench moves the comparator's clock 2 ns either side of the share switch's opening at
-       0.25 LSB from the trip level; a 6 to 8 ns firing delay was tried and not kept.
-     - Row comparator_share_timing (open in signoff/pending).
+     - A third PMOS tail unit speeds the input stage, and the comparator fires through a
+       current-starved stage about 7 ns after the edge (6.1 to 7.6 ns at the four corners), after
+       the share's charge has landed. A bench moves the comparator's clock 2 ns either side of the
+       share switch's opening at 0.25 LSB from the trip level.
+     - Row comparator_share_timing at every corner (no wrong decision of 12).
    * - R9
      - The preamp's two gain boosters are feedback loops with no stability check.
      - medium

@@ -23,19 +23,18 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 ## Results
 
 The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). They are from the last
-whole run (`.ci/run` on a clean clone of the commit that moved the DAC benches onto the drawn core),
-except the sar_core rows, which come from its own configuration in the same run. After that run
-the DAC timing and hold decks took the ratio deck's four pacing sources; `signoff sim` of both at
-each corner on the new decks met the same rows (timing figures within 0.07 uV and 0.002 ns). The
-ratio and the DAC benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The
-channel decks and the termination, preamp, CDS and comparator benches simulate the schematics. The
-worst corner is given.
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), from the whole run
+(`.ci/run` on a clean clone) of the commit that gave the comparator and the DAC single-stage delays
+and the channel decks xtrtol 2. In that run signoff/pulskip.toml failed only because an open-items
+row (channel_fit_code32) had been met and had to be removed, so signoff/sar_core.toml did not run;
+its rows come from `signoff run signoff/sar_core.toml` on the same sources. The ratio and the DAC
+benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The channel decks and the
+termination, preamp, CDS and comparator benches simulate the schematics. The worst corner is given.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.91 LSB (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 65.0 uW (tt) | gain10 |
+| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.53 LSB (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 63.8 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
 | Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
@@ -44,36 +43,39 @@ worst corner is given.
 | Phase margin in reset, C_pre on VP (own row) | 45 deg | 48.7 deg (ss_cold) | preamp_loop |
 | Gain-10 noise at IN, .noise estimate with CDS weighting plus kT/C | 110 uV | 105 uV (ff_hot) | noise |
 | Noise, stretch | 55 uV | missed, 105 uV | noise |
-| Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 2.29 ns (ss_cold) | comparator |
-| Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 4.47, 3.75 and 3.75 mV (ff_hot), 3.56 mV at 0.05 V (tt); 1.8 to 3.0 mV at ss_cold and ss_hot | comparator_offset |
-| Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | missed: 2 of 12 changed at ss_cold, 5 failed runs at ss_hot and 10 at tt (schematics) | comparator_share |
-| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 28.9 to 36.0 mV | cds |
-| Full-scale headroom below the top DAC level (own row) | 20 mV | 23.3 mV (ff_hot) | cds |
-| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.025 LSB (tt) | cds |
-| C_samp track settling across the VP swing (own row) | 150 uV | missed, 377 uV (ss_cold) | cds_track |
-| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.00 LSB (ff_hot) | cds_droop |
-| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.054 LSB (ss_cold) | cds_droop |
-| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 2.25% (ss_cold) | cds_startup |
-| DAC share settling at V_L = 0.45 V, drawn core (own row) | 146 uV | 1.31 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the rising edge, drawn core (own row) | 59 uV | 1.98 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the retiming falling edge moves the level, drawn core (own row) | at least 59 uV | 300080 uV (ss_hot) | dac_timing |
-| Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.31 ns (ff_hot) | dac_timing |
-| DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.56 LSB (ff_hot) | dac_hold |
-| Largest gate voltage across an lv device of the DAC's boosters, ff_hot, drawn core (own row) | 1.32 V | missed, 1.64 V | dac_hold |
-| Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.73 LSB (tt) | dac_cl |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.15 to +0.26%, all 80 runs; best codes 30 to 33 | ratio |
-| Trim codes spare at the nearer end, drawn core | 4 | 30 | ratio |
-| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.103 to 0.109%, all 80 runs | ratio |
-| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 46262 um2 | sar_core.toml |
-| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.24% (tt); best trim code 33 to 34, step 0.105 to 0.107% | sar_core.toml |
-| Channel at trim code 32: codes of four Inject levels rise | rising | rising at every corner | channel |
-| Channel at trim code 32: distance from the fitted line | 3 LSB | missed, 4.6 LSB (ss_cold), 3.4 LSB (ff_hot); 2.2 LSB at tt | channel |
-| One level above mid-scale in two frames (DR1) | same code | missed at ss_hot (733, then 734); same code at tt, ss_cold and ff_hot | channel_repeat |
-| Gain-1 step at IN against the Inject line | 3 LSB | 1.39 LSB (ff_hot) | channel_repeat |
-| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 11.8 LSB (tt), codes rising | channel_fast |
+| Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 9.69 ns (ss_cold) | comparator |
+| Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 6.46, 5.21 and 5.21 mV (ff_hot), 5.29, 4.16 and 3.94 mV (tt) | comparator_offset |
+| Change of comparator offset from 0.05 to 0.59 V, sigma of 20 samples (own row) | 3 mV | 2.01 mV (tt) | comparator_offset |
+| Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | 0 of 12 at every corner | comparator_share |
+| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 29.3 to 36.9 mV | cds |
+| Full-scale headroom below the top DAC level (own row) | 20 mV | 22.6 mV (ff_hot) | cds |
+| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.026 LSB (ss_hot) | cds |
+| C_samp track settling across the VP swing (own row) | 150 uV | missed, 380 uV (ss_cold) | cds_track |
+| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.04 LSB (ff_hot) | cds_droop |
+| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.066 LSB (ff_hot) | cds_droop |
+| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 2.26% (ss_cold) | cds_startup |
+| DAC share settling at V_L = 0.45 V, drawn core (own row) | 146 uV | 1.96 uV (ss_cold) | dac_timing |
+| DAC bit edge 5 ns either side of the rising edge, drawn core (own row) | 59 uV | 3.38 uV (ff_hot) | dac_timing |
+| DAC bit edge 5 ns either side of the retiming falling edge moves the level, drawn core (own row) | at least 59 uV | 299874 uV (ss_hot) | dac_timing |
+| Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.32 ns (ff_hot) | dac_timing |
+| DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.59 LSB (ff_hot) | dac_hold |
+| Largest gate voltage across an lv device of the DAC's boosters, ff_hot, drawn core (own row) | 1.32 V | missed, 1.67 V | dac_hold |
+| Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.66 LSB (ss_cold) | dac_cl |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.23 to +0.24%, all 80 runs | ratio |
+| Trim codes spare at the nearer end, drawn core | 4 | 29 | ratio |
+| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.102 to 0.110%, all 80 runs | ratio |
+| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 53028 um2 | sar_core.toml |
+| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.13 to +0.11% | sar_core.toml |
+| Channel at trim code 32: codes of four Inject levels rise (own row) | rising | rising at every corner | channel |
+| Channel at trim code 32: distance from the fitted line (own row) | 3 LSB | 2.9 LSB (ss_cold); 2.6 at tt, 2.2 at ss_hot, 1.0 at ff_hot | channel |
+| One level above mid-scale in two frames (DR1) | same code | missed at ss_hot (734, then 736) and ff_hot (745, then 744); same code at tt and ss_cold | channel_repeat |
+| Gain-1 step at IN against the Inject line (own row) | 3 LSB | 1.62 LSB (ff_hot) | channel_repeat |
+| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 7.2 LSB (tt), codes rising | channel_fast |
 
 At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
-to codes 136, 375, 621 and 861, and 0.4 V on Inject to 739 in two consecutive frames.
+to codes 138, 376, 622 and 862, and 0.4 V on Inject to 741 in two consecutive frames. In the first
+frame after reset the held level sits 0.13 to 0.16 LSB below the later frames' (design notes), which
+at ss_hot and ff_hot changes the code of the repeated level.
 
 The rows not met, and the parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
