@@ -524,6 +524,11 @@ Benches
   let the study case run to its end while 20 Ohm or 12 pF did not. Any change to the netlist moved
   the stops, so a single passing run proved little.
 
+- signoff's row lines and spec/values.csv label the DAC rows of signoff/pulskip.toml 'schematic',
+  although each of those decks' cells.spice holds the extracted sar_core (1537 capacitors in the
+  ratio, dac_hold and dac_cl decks of the last whole run). The rows' about strings and the README
+  say which netlist a row judges.
+
 - rshunt in the dac_timing deck made its operating point fail at ss_cold with the tied trim banks,
   so that deck runs without it; it converges at all four corners through ngspice's transient
   fallback (`signoff sim` of dac_timing at the four corners).

@@ -23,11 +23,10 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 ## Results
 
 The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), from the whole run
-(`.ci/run` on a clean clone) of the commit that gave the comparator and the DAC single-stage delays
-and the channel decks xtrtol 2. In that run signoff/pulskip.toml failed only because an open-items
-row (channel_fit_code32) had been met and had to be removed, so signoff/sar_core.toml did not run;
-its rows come from `signoff run signoff/sar_core.toml` on the same sources. The ratio and the DAC
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), from the last whole run
+(`.ci/run` on a clean clone of commit 79eb296), which ended with SIGNOFF OPEN for
+signoff/pulskip.toml (every failure on signoff/pending) and SIGNOFF PASS for signoff/sar_core.toml.
+The run before it, on the same circuits and benches, gave the same figures. The ratio and the DAC
 benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The channel decks and the
 termination, preamp, CDS and comparator benches simulate the schematics. The worst corner is given.
 
@@ -150,12 +149,17 @@ Magic come with the design machines, pytest and numpy from PyPI.
 
 ## Run time
 
-The last whole `.ci/run` on a clean clone, with an empty HOME and shared/ beside it (read-only), took
-4837 s (81 minutes) on 8 cores and ended with SIGNOFF OPEN for signoff/pulskip.toml and SIGNOFF PASS
-for signoff/sar_core.toml. That is against the plan's budget of about 25 minutes. ngspice's analysis
-time per run in it, with all cores busy: channel (45 us, four frames after 32 clocks of warm-up) 1806
-to 2043 s; gain10 1916 s; channel_fast 1794 s; channel_repeat (35 us) 1325 to 1505 s; ratio on the
-extracted core 52 to 91 s a sample; dac_hold (three extracted cores) 596 to 686 s; dac_timing 105 to
-125 s; cds_startup 175 to 188 s. The signoff/pulskip.toml spec group took 4697 s of it, and the
-sar_core configuration (DRC, LVS, extraction, its ratio at four corners and its layout fault) about
-2 minutes. On a 2-core machine the same run would take several hours.
+The last whole `.ci/run` on a clean clone (commit 79eb296), with an empty HOME and shared/ beside it
+(read-only), took 2852 s (48 minutes) on 8 cores, against the plan's budget of about 25 minutes and
+81 minutes in the last whole run before the delays in the comparator and the DAC became single
+stages; the run before it, on the same circuits, spent 2406 s on signoff/pulskip.toml alone.
+ngspice's analysis time per run, with all cores busy: channel (45 us, four frames after 32 clocks of
+warm-up) 878 to 984 s; gain10 893 s; channel_fast 835 s; channel_repeat (35 us) 656 to 720 s;
+ratio on the extracted core 33 s a sample on average (at most 47 s); dac_hold (three extracted
+cores) 333 to 344 s; dac_timing 62 to 73 s. The CDS decks took about 5 to 9 minutes of wall time
+each, the comparator offset samples under a minute each. signoff runs the benches in the order of
+the rows, so the 80 ratio samples start beside the first channel decks and channel_repeat and
+channel_fast start only after them; one 45 us channel deck, about 15 minutes, is the shortest that
+a whole run can take. The sar_core configuration (DRC, LVS, extraction, its ratio at four corners
+and its layout fault) took about 2 minutes. On a 2-core machine the same run would take about
+three hours.
