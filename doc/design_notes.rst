@@ -117,6 +117,15 @@ CDS and comparator
   with the level, while the pre gate, the same switch, settles within 39 uV. The earlier bootstrap
   in the same deck at ff_hot gave 233 uV, so the change above is not the cause. The source has not
   been isolated.
+- The source of that offset, found later in scratch copies of the cds_track deck at tt (direct
+  ngspice runs): 1, 20 and 80 ns before the clock edge that ends the track window the held node lies
+  within 70 nV of VP; the row's instant, 1 ns after the edge, is where the bench's lvl starts its
+  0.3 V step. With a 30 fF capacitor in place of the comparator the figure is 1.4 uV; with the
+  comparator's enable held low, its clock held low or lvl's dither removed it stays at -150 uV
+  (VP at 0.225 V). So lvl's step couples through the comparator's input stage onto top while the
+  track path is still closing. In the channel the DAC's first share opens on the same edge (the
+  controller shares from the high half of clock 9 and starts the conversion phase at clock 9). A
+  later first share, or a track window that ends before it, is the repair; neither is made yet.
 
 - Two frames at the same Inject level (0.4 V at gain 1) gave codes 750 and 749 at tt and 754 and 750
   at ff_hot (channel_repeat). In the second frame at tt the held node sat 1.0 mV (1.7 LSB) lower,
