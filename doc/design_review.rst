@@ -169,12 +169,12 @@ in signoff/pending with their reasons.
      - medium
      - The dac_cl bench measures C_L (with the comparator on it) and C_R from 0 to 0.6 V on the
        extracted sar_core and bounds a share's level error. A Metal4 plate on C_R's top balances the
-       wiring and puts the best code at 33 to 34.
+       wiring and puts the best code at 31 to 33 without mismatch (30 to 34 over the 80 mismatch runs).
      - Rows dac_level_error (open in signoff/pending) and core_ratio in signoff/sar_core.toml.
    * - R6
      - Full-scale droop of the held node at ff_hot was 0.37 LSB against 0.25.
      - medium
-     - The droop came from the bench's stand-in; with the comparator as the load it is 0.028 LSB at
+     - The droop came from the bench's stand-in; with the comparator as the load it is 0.066 LSB at
        ff_hot. The zero-scale droop is now the open one, from the comparator's input gate current.
      - Rows cds_droop_full and cds_droop_zero (open in signoff/pending).
    * - R7
