@@ -241,3 +241,8 @@ in signoff/pending with their reasons.
      - The clear switch, C_R's ground switch and the trim ground switches are thick-oxide, and the trim
        ties are stacks of two; C_L's drift over 10 clocks at ff_hot fell from 6.3 to under 0.6 LSB.
      - Row dac_hold at every corner.
+   * - Power-up
+     - Reset released 0.9 us after the supplies: the first frame's code was far off at every corner.
+     - medium
+     - Hold reset 20 us after the supplies and IBIAS; discard the first frame.
+     - README (use).

@@ -32,7 +32,7 @@ termination, preamp, CDS and comparator benches simulate the schematics. The wor
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| Gain-10 slope for 1.1 mV steps at IN | 17.86 to 19.74 LSB | 18.53 LSB (tt) | gain10 |
+| Gain-10 slope for 1.1 mV steps at IN, trim code 11 (the DAC schematic's best code at tt), IN steps of 10 to 13 mV; holds on a trimmed channel, not at code 32 | 17.86 to 19.74 LSB | 18.53 LSB (tt) | gain10 |
 | Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 63.8 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
 | Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
@@ -81,10 +81,12 @@ signoff/pending, which `make check` prints. The trim procedure, the real-number 
 controller's benches and flow are not built yet, and the channel decks still simulate the DAC and
 comparator schematics, not the extracted sar_core. The drawn comparator's wiring has been mended:
 inside the extracted core it now decides right at 0.25 LSB with about 0.1 mV of offset (it had 5 to
-7 mV, and kicked its input by 2 mV, design notes). On the drawn core the channel then converted the
-Inject levels to codes within about 30 LSB of the schematic's (fit 6 to 20 LSB, bench runs), and a
-probed frame showed why: the comparator's input stage, with about 45 fF of wiring on each output,
-has not recovered from the clear of C_L when it fires. Until the trim procedure exists, the channel
+7 mV, and kicked its input by 2 mV, design notes). On the drawn core the channel fails the 3 LSB fit
+at its best trim code at tt, ss_hot and ss_cold, with the codes rising (channel deck with the
+extracted sar_core at the trim code nearest C_L = C_R, bench runs), so the linearity row is missed
+by the circuit as built, not only unmeasured. A probed frame on an earlier step of the wiring showed
+the comparator's input stage, with about 45 fF of wiring on each output, still recovering from the
+clear of C_L when it fires. Until the trim procedure exists, the channel
 bench runs at trim code 32 and names its fit for that code, so the specification's linearity and
 monotonicity rows, which hold at the procedure's code, stay open. The power figure adds the
 controller's budgeted 10 uW, because d_cosim draws no current and the flow that would report the
@@ -119,6 +121,16 @@ Two commands cover normal work:
 |---|---|
 | `make frame` | Converts one frame at the typical corner (0.33 V on Inject, gain 1) and prints the code |
 | `make check` | The project's test command: the measurement tests, then `signoff run` on signoff/pulskip.toml and signoff/sar_core.toml, then the open items |
+
+After VDD, VREF and IBIAS are up, RST_N must be held low with CLK running for at least 20 us
+(128 clocks) before the first frame, and the first frame after power-up is to be discarded. The
+termination's filtered gate, which biases the termination and the preamp, takes about 10 us to
+settle. With the supplies ramped in 100 ns and reset released 0.9 us later, the first frame's code
+was far off at every corner (0.19 V on Inject gave 0 at ss_cold, 131 at tt and 451 at ff_hot,
+against about 375 in the frames after it), and after a 20 us ramp the first frame was right
+(power-up runs of the channel deck, schematics). The controller marks the first frame valid
+regardless. The channel benches hold reset for 32 clocks after an operating point, and even there
+the first frame's held level sits up to 0.16 LSB below the later frames'.
 
 `make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing. `make layout`
 draws sar_core (build/layout/sar_core.gds) with Magic from layout/sar_core.tcl, and `make picture`
