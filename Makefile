@@ -41,7 +41,7 @@ signoff: rtl layout
 	signoff run signoff/sar_core.toml
 
 # Crossing corners that the sign-off leaves out, run by hand (doc/corners.rst); check never runs them
-CROSSINGS := ff_hot_low,ss_cold_typ,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ff_hot_low,ss_cold_typ,ss_cold_bcs,ff_hot_wcs,ff_cold,ss_hot_high
 CROSSING_BENCHES := termination preamp_step preamp_loop cds comparator ratio
 .PHONY: crossings
 crossings: layout
