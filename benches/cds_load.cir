@@ -1,4 +1,4 @@
-* Comparator load of the CDS benches, fired at every conversion clock and biased from the termination as in the macro
+* Comparator load of the CDS benches, fired at every conversion clock and biased from the termination's diode as in the macro
 * Each deck drives lvl and sets tclk, tframe, tedge and lag
 .include ../circuits/comparator.spice
 .include ../circuits/termination.spice
@@ -27,10 +27,10 @@ Vpace_fire3 pace_fire3 0 pulse(0 1 {tclk/2+9.6n} 0.6n 0.6n 0.6n {tclk})
 Rpace_fire3 pace_fire3 0 1k
 
 * COMPARATOR
-Xcomp top lvl clk en comp done nbias aux 0 comparator
+Xcomp top lvl clk en comp done ibias aux 0 comparator
 Xcompout comp_load comp aux 0 sg13g2_buf_1
 Xdoneout done_load done aux 0 sg13g2_buf_1
 Cw_top top 0 4f         ; wire estimate, as in the macro
 Cw_lvl lvl 0 4f
-Cw_nbias nbias 0 10f
+Cw_ibias ibias 0 10f
 .ic v(comp)=0 v(xcomp.outb)={vdd}

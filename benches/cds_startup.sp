@@ -45,7 +45,7 @@ Rvp vpsrc vp 3k
 Xdut vp top vrst vref pre track bottom conv clk vdd 0 cds
 Ven en 0 0
 Vlvl lvl 0 0.3
-Xcomp top lvl clk en decision done nbias vdd 0 comparator
+Xcomp top lvl clk en decision done ibias vdd 0 comparator
 
 * MEASURES
 * The channel decks hold the controller in reset for 32 clocks before the first frame

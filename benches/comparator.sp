@@ -56,17 +56,16 @@ XCL inn 0 cap_cmim w=30.5u l=30.5u
 Rjoined joined 0 1e12
 
 * DEVICE UNDER TEST
-Xdut inp inn clk en out done nbias vdd 0 comparator
+Xdut inp inn clk en out done ibias vdd 0 comparator
 
 * NEXT STAGE
 Xout outl out aux 0 sg13g2_buf_1
 Xdone donel done aux 0 sg13g2_buf_1
 
 * START
-* Runs start from zero volts (uic), with the termination's gate filter at the reference diode's
-* level, which a short first run measures. The operating point of the comparator with its delay
-* chain failed at ss_cold ('timestep too small'), and the filter's 1 us time constant would
-* otherwise leave the bias low for microseconds. The start needs a 1 ns first step: with 10 ns
+* Runs start from zero volts (uic), with the bias diode and the termination's gate filter at the
+* diode's level, which a short first run measures. The operating point of the comparator with its
+* delay chain failed at ss_cold ('timestep too small'). The start needs a 1 ns first step: with 10 ns
 * it failed at its first time point at tt and ff_hot. The largest step stays 10 ns.
 .param nbias0 = 0.5
 .ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}

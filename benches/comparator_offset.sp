@@ -35,15 +35,22 @@ Vpace_early pace_early 0 pulse(0 1 77.325n 0.4n 0.4n 0.4n 78.125n)
 Rpace_early pace_early 0 1k
 Vpace_late pace_late 0 pulse(0 1 78.925n 0.4n 0.4n 0.4n 78.125n)
 Rpace_late pace_late 0 1k
-* The latch fires about 7 ns after the falling edge of clk: breakpoints every 0.6 ns from 4.8 to
-* 11.4 ns after it. Without them 16 of 80 samples stopped with 'timestep too small' at the firing;
-* with them those 16 finished.
+* The latch fires about 7 ns after the falling edge of clk: breakpoints every 0.3 ns from 4.8 to
+* 11.7 ns after it. Without them 16 of 80 samples stopped with 'timestep too small' at the firing,
+* and with breakpoints 0.6 ns apart ff_hot sample 4 still stopped there once the comparator took its
+* bias from the termination's diode; with these it finished.
 Vpace_fire1 pace_fire1 0 pulse(0 1 82.925n 0.6n 0.6n 0.6n 156.25n)
 Rpace_fire1 pace_fire1 0 1k
 Vpace_fire2 pace_fire2 0 pulse(0 1 85.325n 0.6n 0.6n 0.6n 156.25n)
 Rpace_fire2 pace_fire2 0 1k
 Vpace_fire3 pace_fire3 0 pulse(0 1 87.725n 0.6n 0.6n 0.6n 156.25n)
 Rpace_fire3 pace_fire3 0 1k
+Vpace_fire4 pace_fire4 0 pulse(0 1 83.225n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire4 pace_fire4 0 1k
+Vpace_fire5 pace_fire5 0 pulse(0 1 85.625n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire5 pace_fire5 0 1k
+Vpace_fire6 pace_fire6 0 pulse(0 1 88.025n 0.6n 0.6n 0.6n 156.25n)
+Rpace_fire6 pace_fire6 0 1k
 
 * INPUTS
 * Each level holds inp 18 mV below inn for two clocks, then ramps it 1.5 mV a clock. With 12 mV and
@@ -58,7 +65,7 @@ Rinn nsrc inn 10k
 XCN inn 0 cap_cmim w=30.5u l=30.5u
 
 * DEVICE UNDER TEST
-Xdut inp inn clk en out done nbias vdd 0 comparator
+Xdut inp inn clk en out done ibias vdd 0 comparator
 
 * NEXT STAGE
 Xout outl out aux 0 sg13g2_buf_1
@@ -66,9 +73,8 @@ Xdone donel done aux 0 sg13g2_buf_1
 
 * START
 * The run starts from zero volts (uic), as the comparator bench does, whose operating point
-* failed at ss_cold once the comparator had its delay chain. The termination's gate filter starts
-* at the reference diode's level, which a short first run measures, because its 1 us time
-* constant would otherwise leave the bias low for microseconds.
+* failed at ss_cold once the comparator had its delay chain. The bias diode and the termination's
+* gate filter start at the diode's level, which a short first run measures.
 .param nbias0 = 0.5
 .ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}
 .ic v(xterm.f4)={nbias0} v(xterm.f5)={nbias0} v(xterm.f6)={nbias0} v(xterm.f7)={nbias0}

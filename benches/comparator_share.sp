@@ -72,7 +72,7 @@ Vtrim_lo trim_lo 0 0
 
 * DAC AND COMPARATOR
 Xdac vref lvl clk bit charge share clear dac_en done vdd trim_lo trim_lo trim_lo trim_lo trim_lo vdd 0 dac
-Xcomp held lvl clk_comp comp_en decision done nbias vdd 0 comparator
+Xcomp held lvl clk_comp comp_en decision done ibias vdd 0 comparator
 Cwire lvl 0 4f
 Xnext decision_load decision vdd 0 sg13g2_buf_1
 
@@ -87,8 +87,8 @@ Cheld held 0 1p
 * START
 * The DAC's booster and flip-flop nodes have no DC path, and the operating point failed at tt
 * with or without rshunt or nodesets on them, so every run starts from zero volts (uic). The
-* termination's 1 us gate filter would then hold the comparator's bias low for microseconds, so
-* its nodes start at the reference diode's level, which the first run measures.
+* bias diode and the termination's gate filter start at the diode's level, which the first run
+* measures.
 .param nbias0 = 0.5
 .ic v(ibias)={nbias0} v(nbias)={nbias0} v(xterm.f1)={nbias0} v(xterm.f2)={nbias0} v(xterm.f3)={nbias0}
 .ic v(xterm.f4)={nbias0} v(xterm.f5)={nbias0} v(xterm.f6)={nbias0} v(xterm.f7)={nbias0}

@@ -27,7 +27,7 @@ Vtrim5 trim5 0 {vdd}
 * DRAWN CORE
 * The comparator's other input sits at the level, as at a decision near balance. C_R and C_L are
 * driven together, so the off share switch between them carries no current.
-Xcore held lvl vref clk low low low low low decision done trim5 low low low low low nbias vdd 0 sar_core
+Xcore held lvl vref clk low low low low low decision done trim5 low low low low low ibias vdd 0 sar_core
 Vl lvl 0 dc 0.3 ac 1
 Vr xcore.xdac.rtop 0 dc 0.3 ac 1
 Vheld held 0 dc 0.3

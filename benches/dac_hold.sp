@@ -25,7 +25,7 @@ Xclk clk clk_src vdd 0 sg13g2_inv_1
 .include core_pacing.cir
 
 * CONTROLS
-* The run starts from zero volts, and the comparators' bias takes about 2 us to settle, so the
+* The run starts from zero volts, so the
 * sequence starts at t0, with the DAC clearing, charging and sharing every clock until then. Clock 0
 * clears C_L; six charges and shares, LSB first, build the level on both capacitors; from the
 * falling edge of clock 6 every switch is off for the 10 clocks measured.
@@ -52,9 +52,9 @@ Xb5 bit_mid bit_mid_src vdd 0 sg13g2_buf_1
 Xb6 bit_high bit_high_src vdd 0 sg13g2_buf_1
 
 * THREE DRAWN CORES
-Xlow held out_low vref clk bit_low charge share clear en decision_low done_low vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
-Xmid held out_mid vref clk bit_mid charge share clear en decision_mid done_mid vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
-Xhigh held out_high vref clk bit_high charge share clear en decision_high done_high vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xlow held out_low vref clk bit_low charge share clear en decision_low done_low vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
+Xmid held out_mid vref clk bit_mid charge share clear en decision_mid done_mid vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
+Xhigh held out_high vref clk bit_high charge share clear en decision_high done_high vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
 Vheld held 0 0.3
 
 * MEASURES

@@ -53,10 +53,10 @@ Vtrim5 trim5 0 {vdd}
 Vtrim_lo trim_lo 0 0
 
 * FOUR DRAWN CORES
-Xearly held out_early vref clk bit_early charge share clear en decision_early done_early vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
-Xlate held out_late vref clk bit_late charge share clear en decision_late done_late vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
-Xbefore held out_before vref clk bit_before charge share clear en decision_before done_before vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
-Xafter held out_after vref clk bit_after charge share clear en decision_after done_after vdd trim_lo trim_lo trim_lo trim_lo trim_lo nbias vdd 0 sar_core
+Xearly held out_early vref clk bit_early charge share clear en decision_early done_early vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
+Xlate held out_late vref clk bit_late charge share clear en decision_late done_late vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
+Xbefore held out_before vref clk bit_before charge share clear en decision_before done_before vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
+Xafter held out_after vref clk bit_after charge share clear en decision_after done_after vdd trim_lo trim_lo trim_lo trim_lo trim_lo ibias vdd 0 sar_core
 Vheld held 0 0.3
 
 * MEASURES

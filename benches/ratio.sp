@@ -51,7 +51,7 @@ Rt1 trim_low trim1 1k
 Rt0 trim_low trim0 1k
 
 * DRAWN CORE
-Xcore held out vref clk bit charge share clear en decision done trim5 trim4 trim3 trim2 trim1 trim0 nbias vdd 0 sar_core
+Xcore held out vref clk bit charge share clear en decision done trim5 trim4 trim3 trim2 trim1 trim0 ibias vdd 0 sar_core
 Vheld held 0 0.3
 
 * MEASURES

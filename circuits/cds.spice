@@ -43,9 +43,12 @@ XR5 r4 vrst vss rppd w=0.5u l=57u       ; same
 XR6 vrst r6 vss rppd w=0.5u l=57u       ; same
 XR7 r6 r7 vss rppd w=0.5u l=57u         ; same
 XR8 r7 vss vss rppd w=0.5u l=57u        ; same
-XCD vrst vss cap_cmim w=8.2u l=8.2u     ; 0.1 pF, small so the tap recovers from the track charge in 600 ns
+XCD vrst vss cap_cmim w=8.2u l=8.2u     ; 0.1 pF; the tap feeds only the preamp's hold node
 
 * SAMPLING CAPACITORS
+* The bottom plates sample against vref, which the macro's reference holds stiff. Behind the V_RST
+* tap's 54 kOhm, C_samp's track charge slowed VP's settling at gain 10. The held node depends only
+* on VP's step, whatever the bottom plates sat at, as long as it is the same at both sample instants.
 XCP pre_top joined cap_cmim w=23.1u l=23.1u   ; C_pre, 0.8 pF for the kT/C budget
 XCS top joined cap_cmim w=23.1u l=23.1u       ; C_samp, same
 XCT top vss cap_cmim w=4u l=4u             ; C_T, 25 fF, which with the comparator input sets V_ZERO near 32 mV
@@ -62,10 +65,11 @@ Xpreon pre_on conv_late pre vdd vss sg13g2_nor2b_1
 Xpreb pre_b pre_on vdd vss sg13g2_inv_1
 Xprelate pre_late pre_on vdd vss sg13g2_dlygate4sd1_1
 
-* C_samp is shorted from the falling edge of clock 1 to the end of clock 4. Its charge from the
-* last conversion kicks vrst and vp, so it must wait until the preamp's reset and hold switches
-* have opened at the rising edge, or it shifts vp for the whole frame. The second flip-flop takes
-* the first one's output half a clock after it changed; a latch there raced it at the rising edge.
+* C_samp's top is tied to vrst from the falling edge of clock 1 to the end of clock 4, so each frame
+* starts from the same charge and the track phase finds top at VP's reset level. The tie waits until
+* the preamp's reset and hold switches have opened at the rising edge, because the last conversion's
+* charge on top kicks vrst. The second flip-flop takes the first one's output half a clock after it
+* changed; a latch there raced it at the rising edge.
 Xdischargeq discharge_q discharge_qb clk pre conv_b vdd vss sg13g2_dfrbp_1
 Xdischargelow discharge_low discharge_lowb clk_b discharge_q conv_b vdd vss sg13g2_dfrbp_1
 Xdischargeon discharge_on pre_on discharge_low vdd vss sg13g2_and2_1
@@ -113,8 +117,12 @@ XPREP vp pre_b pre_top vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4
 XTRKN vp track_on track_out vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as the pre gate
 XTRKP vp track_b track_out vdd sg13_lv_pmos w=2u l=0.25u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; same
 XCMPN track_out complement_gate top vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; bootstrapped, small charge on top
-XDIS top discharge_gate joined vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u        ; minimum, empties C_samp in 20 ns
-XBOT vrst bottom_gate joined vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u            ; 4 kOhm, small beside the ladder
+XDIS top discharge_gate vrst vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u          ; minimum, ties top to vrst in 20 ns
+XBOT vref bottom_gate joined vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u            ; transmission gate with XBOTP
+* XBOTP's well sits on vref, not vdd: with the well on vdd its junction and GIDL leakage into the
+* joined plates raised the full-scale droop at ff_hot from 0.07 to 0.20 LSB, and on vref to 0.13 LSB.
+* A 0.3 um device left C_pre and C_samp slow to settle at ss_cold (ghost 0.22 LSB against 0.05).
+XBOTP vref bottom_off joined vref sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u            ; gate at vneg, conducts at 0.6 V at ss_cold
 XGND pre_top conv_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; flips in 5 ns
 
 .ends cds

@@ -99,14 +99,18 @@ XMRST sum rst out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 * HOLD
 * The + input is a replica of the summing node: equal capacitance at both gains and equal switches.
 * Gate leakage of the input pair and of XMR, and the charge of the reset switches, then move both
-* inputs alike and leave VP in place.
+* inputs alike and leave VP in place. The off switches' leakage follows their far ends, so the
+* replicas end on the same nodes: XMHD on VP like the open reset switch, XMHG on IN like XMG.
+* Tied to V_RST instead, they left VP drifting by 50 to 150 uV/us at ff_hot after a full-range step.
+* At gain 1 XMHG puts C_RANGE's replica on IN, about 180 fF more on the bump.
 XMH hold rst vrst vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ replica of XMRST
+XMHD hold vss out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ replica of the open XMRST
 XCH1 hold vss cap_cmim w=3.6u l=3.6u $ replica of C_IN
 XCH2 hold vss cap_cmim w=3.6u l=3.6u $ replica of C_FB
 XCH3 hold vss cap_cmim w=3.6u l=3.6u $ replica of C_INJ
 XCHR rh vss cap_cmim w=10.9u l=10.9u $ replica of C_RANGE
 XMHR rh gain hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ replica of XMR
-XMHG rh gainb vrst vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ replica of XMG
+XMHG rh gainb in vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ replica of XMG
 .ends preamp_network
 
 .subckt preamp in inj out rst gain vrst nbias vdd vss

@@ -19,7 +19,9 @@ Xbuf_en en comp_en vdd vss sg13g2_buf_1
 Xterm in ibias nbias vdd vss termination
 Xpreamp in inj vp rst gain vrst nbias vdd vss preamp
 Xcds vp top vrst vref pre track bottom conv clk vdd vss cds
-Xcomp top lvl clk en comp done nbias vdd vss comparator
+* The comparator takes its bias from the termination's diode, not from the filtered gate: the held
+* node's steps and the firings kicked that gate, and the termination current followed for microseconds
+Xcomp top lvl clk en comp done ibias vdd vss comparator
 Xdac vref lvl clk bit charge share clear en done trim5 trim4 trim3 trim2 trim1 trim0 vdd vss dac
 
 * ESTIMATED WIRE LOADS
@@ -30,6 +32,7 @@ Cw_top top vss 4f
 Cw_lvl lvl vss 4f
 Cw_vrst vrst vss 8f
 Cw_nbias nbias vss 10f
+Cw_ibias ibias vss 10f
 Cw_clk clk vss 12f
 Cw_done done vss 3f
 Cw_rst rst vss 5f

@@ -4,13 +4,14 @@ Crossing corners
 The sign-off holds every row at four corners: tt, ss_cold, ss_hot and ff_hot. Each of them moves the
 transistors, the supply, the temperature and the passives together, so some crossings that the
 specification's ranges allow are never simulated there. We ran each block's shortest bench once at
-four such crossings, outside CI, with the limits of the sign-off rows.
+four such crossings, outside CI, with the limits of the sign-off rows, and the preamp's step bench
+at two more.
 
 Corners
 -------
 
 Each crossing differs from one sign-off corner in exactly one setting, so that a change in a figure
-can be put down to that setting. All four use the sign-off's parameters (VREF 0.6 V, 5 uA bias,
+can be put down to that setting. All of them use the sign-off's parameters (VREF 0.6 V, 5 uA bias,
 2.5 V sensor supply).
 
 .. list-table::
@@ -47,6 +48,18 @@ can be put down to that setting. All four use the sign-off's parameters (VREF 0.
      - 85 C
      - wcs
      - ff_hot in the passives (wcs against bcs)
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - ff_hot in the temperature (-40 C against 85 C); preamp_step only so far
+   * - ss_hot_high
+     - ss
+     - 1.32 V
+     - 85 C
+     - wcs
+     - ss_hot in the supply (1.32 V against 1.08 V); preamp_step only so far
 
 For the passives against the transistors we kept the supply and temperature at which the slow and
 fast transistors are signed off, rather than 1.2 V and 27 C. A crossing at the nominal supply would
@@ -98,9 +111,9 @@ minutes each) and the 84 ratio runs (about a minute each).
 Results
 -------
 
-Every figure in the table comes from `make crossings` (termination, preamp_step, preamp_loop, cds
-and comparator on the schematics, ratio on the extracted core with the DAC's earlier delay cell,
-see below). A DAC cell gives the range over the mismatch samples that finished.
+Every figure in the table comes from `make crossings` (termination, preamp_loop, cds and comparator
+on the schematics, ratio on the extracted core with the DAC's earlier delay cell, see below),
+except the two preamp_step rows, which come from the deck with the macro as VP's load (below). A DAC cell gives the range over the mismatch samples that finished.
 
 .. list-table::
    :header-rows: 1
@@ -126,16 +139,16 @@ see below). A DAC cell gives the range over the mismatch samples that finished.
      - 1.09, met
    * - settle_gain1 (preamp_step)
      - <= 300 uV
-     - 73.2, met
-     - 104.9, met
-     - 115.6, met
-     - 100.2, met
+     - 40.1, met
+     - 68.4, met
+     - 72.0, met
+     - 14.8, met
    * - settle_gain10 (preamp_step)
      - <= 300 uV
-     - 231.3, met
-     - 77.7, met
-     - 92.5, met
-     - 203.0, met
+     - 112.8, met
+     - 138.8, met
+     - 123.3, met
+     - 113.1, met
    * - phase_margin_gain1 (preamp_loop)
      - >= 60 deg
      - 64.9, met
@@ -213,6 +226,51 @@ The comparator's three decision times lie within 0.02 ns of each other at every 
 table gives the longest. The trim step is 0.102 to 0.111% and the best code 32 to 35 over every
 DAC run.
 
+Preamp settling with the macro as its load
+------------------------------------------
+
+preamp_step loads VP with the whole macro, the CDS in its track phase and the sensor's follower on
+IN. Two more crossings were added for it, ff_cold (ff, 1.32 V, -40 C, bcs passives; ff_hot at
+-40 C) and ss_hot_high (ss, 1.32 V, 85 C, wcs passives; ss_hot at 1.32 V). Only preamp_step has
+been run at those two; `make crossings` now includes them for every bench.
+
+With the circuits as they were before its fixes (design notes, Preamplifier) and the channel
+decks' 1 TOhm rshunt, the deck missed settle_gain10 at ff_hot_low (1524 uV), gave 182 uV at
+ss_hot_high, where two errors of opposite sign cancelled, and found no operating point at ff_cold.
+With its present solver settings the old circuits gave 187 uV at ss_hot_high and stopped at ff_cold
+(operating point) and at ff_hot_low ('timestep too small' 1.1 ns after the first clock edge). With the present circuits and deck
+(`signoff sim signoff/crossings.toml preamp_step`, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Row
+     - ff_hot_low
+     - ss_cold_typ
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - ff_cold
+     - ss_hot_high
+   * - settle_gain1 (uV)
+     - 40.1
+     - 68.4
+     - 72.0
+     - 14.8
+     - 48.5
+     - 82.4
+   * - settle_gain10 (uV)
+     - 112.8
+     - 138.8
+     - 123.3
+     - 113.1
+     - 99.7
+     - 282.9
+
+At ss_hot_high VP overshoots by 13 mV after slewing, and the boosters bring it back with a time
+constant of about 70 ns (scratch run with the booster nodes saved). The preamp alone, with 0.85 pF
+on VP, settles to 51 uV there, so the small margin comes with the macro's load.
+
 Reset-mode margin of the preamp
 --------------------------------
 
@@ -264,8 +322,7 @@ Other rows
 
 Every other row is met at every crossing. The smallest margins are:
 
-- settle_gain10 at ff_hot_low, 231.3 uV against 300 uV. The lower supply adds 12.6 uV to the
-  218.7 uV of ff_hot (preamp_step, scratch run at ff_hot).
+- settle_gain10 at ss_hot_high, 282.9 uV against 300 uV (below).
 - preamp_reset_margin at ss_cold_typ, 46.6 deg against 45 deg.
 - cds_ladder at ss_cold_bcs, 2.89 uA against 3 uA. The bcs poly resistors lower the ladder's
   resistance, and the current rises from 2.60 uA (ss_cold_typ).

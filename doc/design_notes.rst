@@ -39,35 +39,61 @@ Preamplifier
   gain 1. 150 fF with 1.5 uA tails recover in time.
 - The boosters were 42% of the output noise. A moderate-inversion PMOS input pair and long
   strong-inversion NMOS loads brought that down.
-- Open: the preamp benches load VP with 0.85 pF and feed V_RST from a stiff source. A working copy
-  of preamp_loop, preamp_step and noise with the CDS itself on VP (its ladder, and the comparator on
-  the held node, in reset, pre-sample and sample) found a load several times lighter. The gain-1
-  crossover rose from 4.7 to 8.1 MHz at tt, and the CDS-weighted noise rose to 112.5 to 124.0 uV
-  over the four corners against 110 uV. A 0.6 pF MIM from the preamp output to VSS gave 87.0 uV at
-  tt and 94.1 uV at ff_hot in that copy. At gain 10 VP still moved by 1.17 mV (tt) and 0.81 mV
-  (ff_hot) between 600 ns and 3.6 us after a full-range step, against 83 uV with the old load. The
-  V_RST kick through C_pre (134 mV) is not the cause, since a separate ladder for the preamp left
-  the figure unchanged. The cause is given below. Those benches are not in the tree yet
-  (signoff/pending, review_preamp_load).
-- With the CDS itself on VP (working copies of preamp_step, preamp_loop and noise, schematic) the
-  gain-10 settling missed badly: VP was 1.17 mV from its final value 600 ns after a full-range
-  step at tt, against 83 uV with 0.85 pF to ground. The V_RST tap's Thevenin resistance (54 kOhm
-  behind the ladder) lies in series with C_pre or C_samp, so the preamp drives 0.8 pF through a
-  resistor, and the product (about 43 ns) adds to the loop's dominant time constant. Ladder
-  segments a quarter as long cure it but draw about 10 uA from VREF against the plan's 3 uA, so
-  the ladder is unchanged and the tap's impedance stays open.
-- The same load leaves VP's impedance resistive from about 3 to 30 MHz, which widens the noise
-  bandwidth (112.5 to 124 uV over the corners against 110 uV). A 0.3 pF MIM from the OTA's output
-  to VSS cuts it off: 97.7, 88.3, 95.8 and 103.7 uV at tt, ss_cold, ss_hot and ff_hot (noise with
-  the CDS load, working copy). With the present step deck (0.85 pF on VP) the same capacitor moves
-  gain-10 settling to 440.5 uV at ss_cold and 433.8 uV at ss_hot, so it waits for the CDS-loaded
-  step deck, which did not start at tt, ss_cold and ss_hot ('timestep too small' at the initial
-  time point).
-- In the sample phase the comparator's input follows VP, and the termination's filtered gate
-  nbias, which the comparator shares, rose by about 0.5 mV while VP stepped by 0.54 V, then
-  relaxed with the filter's 1 us time constant (preamp_step with the CDS load, tt, waveforms
-  saved). The termination current followed it, and IN still moved by about 150 uV at 600 ns, 1.5
-  mV at VP at gain 10. A bias path of the comparator's own would remove it.
+- The preamp benches loaded VP with 0.85 pF to ground and fed V_RST from a stiff source. Working
+  copies of preamp_loop, preamp_step and noise with the CDS on VP, made while the bottom plates still
+  sat on the V_RST tap, found a load several times lighter. The gain-1 crossover rose from 4.7 to
+  8.1 MHz at tt, and the CDS-weighted noise rose to 112.5 to 124.0 uV over the four corners against
+  110 uV, because the tap's 54 kOhm in series with C_pre or C_samp left VP's load resistive from
+  about 3 to 30 MHz. A 0.3 pF MIM from the OTA's output to VSS cut that off (97.7, 88.3, 95.8 and
+  103.7 uV at tt, ss_cold, ss_hot and ff_hot in that copy), and a 0.6 pF one gave 87.0 uV at tt and
+  94.1 uV at ff_hot. The bottom plates now sample against VREF (below), so those copies no longer
+  describe the circuit. preamp_loop and noise still load VP with 0.85 pF and have not been run with
+  the present CDS on VP (signoff/pending, review_preamp_load).
+- preamp_step now loads VP with the whole macro. Each gain has its own pulskip, with the CDS held in
+  its track phase from clock 5 to the end of the run, the comparator on the held node, the sensor's
+  thick-oxide follower on IN and the DAC idle with C_L cleared. With the circuits as they were, VP at
+  gain 10 was 1453 uV (tt), 577 uV (ss_cold), 1459 uV (ss_hot) and 1720 uV (ff_hot) from its final
+  value 600 ns after a full-range step, and 1524 uV at ff, 1.08 V and 85 C. At ss, 1.32 V and 85 C
+  two errors of opposite sign cancelled to 182 uV, and at ff, 1.32 V and -40 C the operating point
+  failed. Gain 1 missed at ff_hot (327 uV). There were three causes, each shown by changing one
+  thing in a scratch copy of the deck:
+
+  - In the track phase the comparator's input stage follows the held node, and it took its bias from
+    the termination's filtered gate nbias. The step kicked nbias by about 0.5 mV, which relaxed with
+    the filter's 1 us, and the termination current moved IN for microseconds. The comparator now
+    takes its bias from the termination's diode (the IBIAS net), and nbias is 17 to 28 uV from its
+    final value 600 ns after the step. With the comparator on a bias of its own, ff_hot gave -17 uV,
+    the part that the termination and the preamp kick in themselves.
+  - C_samp's bottom plate sat on the V_RST tap, 54 kOhm behind the ladder. The tap took the track
+    charge, and its recovery current returned through C_samp into VP, whose closed-loop output
+    impedance at gain 10 is about eleven times the inverse of the input pair's gm. The tap was still
+    0.4 to 3.4 mV high at 600 ns. With the comparator already moved and an ideal 0.225 V source in
+    the tap's place, gain 10 settled to 137 uV at tt. Ladder segments a quarter as long would draw about 10 uA against the 3 uA of the ladder
+    row. The bottom plates now sample against VREF, which the array holds stiff, and the held node
+    does not depend on where they sat as long as it is the same at both sample instants. C_samp's top
+    is tied to V_RST during the pre-sample, so the track phase starts with top at VP's level. With
+    the top grounded instead, VP fell to 0.08 V when the track gate closed, below the preamp's swing,
+    and the boosters took longer to recover. VREF lies in the transmission-gate dead band at ss_cold,
+    so a PMOS with its gate at the negative rail stands beside the bottom switch's NMOS.
+  - With both mended, VP at ff_hot still drifted by about 150 uV/us at gain 10 and 50 uV/us at gain 1
+    after the step (475 uV at 600 ns). The open reset switch and, at gain 10, the open XMG leak into
+    the summing node from VP and IN, while their replicas on the hold node had V_RST on both sides.
+    The replicas now end on the same nodes, a new XMHD on VP and XMHG on IN, and the figure fell to
+    114 uV.
+
+  After the three fixes gain 10 settles to 141, 188, 145 and 114 uV at tt, ss_cold, ss_hot and
+  ff_hot, and gain 1 to at most 67 uV (preamp_step, schematic, bench runs). The operating point of
+  the two macros needed noopiter and a 300 GOhm rshunt at ss_cold and at ff and -40 C; the deck
+  says so. At ss, 1.32 V and 85 C gain 10 gives 283 uV, the smallest margin: there VP overshoots by
+  13 mV after slewing and the boosters bring it back with a time constant of about 70 ns (scratch
+  run with the booster nodes saved). The preamp alone with 0.85 pF on VP settles to 51 uV there.
+- The PMOS of the bottom switch first had its well on VDD. Its junction and GIDL leakage into the
+  joined plates raised the full-scale droop at ff_hot from 0.07 to 0.20 LSB and the zero-scale droop
+  from 1.03 to 1.16 LSB (cds_droop, 1 um device). With its well on VREF they are 0.13 and 1.09 LSB,
+  and a 0.3 um device gave 0.09 and 1.04 LSB (scratch copies of cds_droop at ff_hot). The 0.3 um
+  device was too slow at ss_cold, though: the ghost row rose to 0.22 LSB and the track error to
+  472 uV, against 0.05 LSB and 248 uV with 1 um (cds and cds_track at ss_cold). The switch is 1 um
+  with its well on VREF.
 
 CDS and comparator
 ------------------

@@ -114,8 +114,8 @@ in signoff/pending with their reasons.
      - C_samp keeps a bright frame's charge until clock 5 and then dumps it into the V_RST ladder,
        so the next dark frame reads about 5 LSB high.
      - high
-     - C_samp is discharged while pre is high, and the ladder's decoupling is sized to settle within
-       0.25 LSB in 600 ns.
+     - C_samp's top is tied to V_RST while pre is high, so every frame starts from the same charge,
+       and its bottom plate samples against VREF.
      - Row cds_ghost (a full-scale frame followed by a dark frame, at every corner).
    * - R2-3
      - The power row measured no controller power, because d_cosim draws none, and ran with IN at
@@ -213,10 +213,11 @@ in signoff/pending with their reasons.
      - The preamp benches load VP with 0.85 pF instead of the CDS, and the reset path from VP onto the
        + input is not seen.
      - high
-     - Open. A working copy of the three benches with the CDS, its ladder and the comparator on VP in
-       each phase finds the path (the + input sees up to 0.69 of the - input's signal in reset) and
-       the misses of R7, so it is not in the tree yet.
-     - Open in signoff/pending (review_preamp_load).
+     - preamp_step loads VP with the whole macro in the track phase. The bottom plates now sample
+       against VREF, which removes the reset path through V_RST; preamp_loop and noise still load VP
+       with 0.85 pF.
+     - Rows settle_gain1 and settle_gain10 at every corner; the rest open in signoff/pending
+       (review_preamp_load).
    * - R13
      - dac_bit_retiming could not fail: both bit edges came before the clock crossing.
      - medium
@@ -241,6 +242,12 @@ in signoff/pending with their reasons.
      - The clear switch, C_R's ground switch and the trim ground switches are thick-oxide, and the trim
        ties are stacks of two; C_L's drift over 10 clocks at ff_hot fell from 6.3 to under 0.6 LSB.
      - Row dac_hold at every corner.
+   * - VP load
+     - With the macro on VP, gain 10 missed its settling (0.6 to 1.7 mV) at every corner.
+     - high
+     - Comparator biased from the termination's diode; bottom plates on VREF; hold-node replicas end on
+       VP and IN.
+     - Rows settle_gain1 and settle_gain10.
    * - Power-up
      - Reset released 0.9 us after the supplies: the first frame's code was far off at every corner.
      - medium

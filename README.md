@@ -93,6 +93,12 @@ controller's budgeted 10 uW, because d_cosim draws no current and the flow that 
 controller's power is not built yet; IBIAS comes from its own bench supply, and the macro's share of
 it is v(IBIAS) x IBIAS.
 
+The CDS's bottom plates sample against VREF, and C_samp's top is tied to V_RST during the
+pre-sample. The comparator takes its bias from the termination's diode (the IBIAS net), not from the
+filtered gate that sets the termination current. With the bottom plates on the V_RST tap and the
+comparator on the filtered gate, VP at gain 10 was still 0.6 to 1.7 mV from its final value 600 ns
+after a full-range step, once the step bench carried the macro as VP's load (design notes).
+
 The comparator fires about 7 ns after the falling clock edge, through one current-starved stage on
 its own bias, once the DAC's share switch has dropped its charge on C_L, and resets at the rising
 edge without the delay. The DAC's phases open about 1 ns after its local clock, through one slow
@@ -105,9 +111,11 @@ place time-step breakpoints around every clock edge; the decks in which the comp
 three more around each firing. Without them ngspice stopped with 'timestep too
 small' at a clock edge (design notes).
 
-Four crossing corners that the sign-off leaves out (ff at 1.08 V and 85 C, ss at 1.08 V and -40 C
-with typical and with bcs passives, and ff at 1.32 V and 85 C with wcs passives) run outside CI with
-`make crossings`; doc/corners.rst records each block's rows there. The preamp's reset-mode margin is
+Six crossing corners that the sign-off leaves out (ff at 1.08 V and 85 C, ss at 1.08 V and -40 C
+with typical and with bcs passives, ff at 1.32 V and 85 C with wcs passives, ff at 1.32 V and
+-40 C, and ss at 1.32 V and 85 C) run outside CI with `make crossings`; doc/corners.rst records each
+block's rows there. The last two have been run for the preamp's step bench only, whose smallest
+margin is 282.9 uV against 300 uV at ss, 1.32 V and 85 C. The preamp's reset-mode margin is
 missed at ss with bcs capacitors (44.2 against 45 deg), and three ratio runs at the cold crossings
 stopped before the ratio deck's pacing was widened.
 
