@@ -38,7 +38,6 @@ proc stack {x y w h} {
 # tracks in the trim array instead.
 set pins {}
 set risers {}
-set links {}
 proc pin {net x y dir} {
     global pins
     lappend pins [list $net $x $y $dir]
@@ -71,73 +70,77 @@ proc label_mag {file} {
 # device, and the gate climbs to a jog line above the row and steps left to a column of its own.
 # The generator's own drain and source vias are left out: on narrow devices they sit too close
 # to the gate's.
-proc mos_row {devices x0 base jog {dir up}} {
-    global risers links
+proc mos_device {name type w l base {park -500}} {
+    box values $park [g $base] $park [g $base]
+    # On narrow thick-oxide devices the drain and source metal reaches up to the gate
+    # contact's, so the contact is set further from the gate.
+    set extra {}
+    if {$type eq "hv_nmos" && $w < 0.5} { set extra {gate_to_polycont 0.45} }
+    magic::gencell sg13g2::sg13_$type $name w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 {*}$extra
+    select cell $name
+    set def [instance list celldef]
+    writeall force $def
+    set labels [label_mag $def.mag]
+    lassign [box values] bx1 by1 bx2 by2
+    return [dict create name $name half [expr {($bx2 - $bx1) / 2}] cx [expr {($bx1 + $bx2) / 2}] \
+        cy [expr {($by1 + $by2) / 2}] top $by2 bottom $by1 dx [expr {abs([lindex [dict get $labels D] 0])}] \
+        dy [lindex [dict get $labels D] 1] gy [lindex [dict get $labels G] 1]]
+}
+
+# Moves a device made by mos_device to centre cx
+proc mos_move {dev cx} {
+    select cell [dict get $dev name]
+    set shift [expr {$cx - [dict get $dev cx]}]
+    if {$shift >= 0} { move e ${shift}um } else { move w [expr {-$shift}]um }
+    dict set dev cx $cx
+    return $dev
+}
+
+# Drain or source pad under a device, on metal2
+proc mos_pad {dev xt pad} {
+    rect metal1 [expr {$xt - 0.12}] [expr {$pad - 0.15}] [expr {$xt + 0.12}] [expr {[dict get $dev cy] + [dict get $dev dy]}]
+    via via1 $xt $pad 0.24 0.3
+    rect metal2 [expr {$xt - 0.12}] [expr {$pad - 0.35}] [expr {$xt + 0.12}] [expr {$pad + 0.35}]
+}
+
+# Gate up to a jog line and along it to column xg
+proc mos_gate {dev xg jog} {
+    set cx [dict get $dev cx]
+    rect metal2 [expr {$cx - 0.1}] [expr {[dict get $dev cy] + [dict get $dev gy]}] [expr {$cx + 0.1}] [expr {$jog + 0.15}]
+    rect metal2 [expr {min($xg, $cx) - 0.1}] [expr {$jog - 0.15}] [expr {max($xg, $cx) + 0.1}] [expr {$jog + 0.15}]
+}
+
+proc mos_row {devices x0 base jog} {
     set placed {}
     set last_column [expr {$x0 - 1.0}]
     set last_right [expr {$x0 - 1.0}]
-    foreach dev $devices {
-        lassign $dev name type w l d gate s b
-        box values -500 [g $base] -500 [g $base]
-        # On narrow thick-oxide devices the drain and source metal reaches up to the gate
-        # contact's, so the contact is set further from the gate.
-        set extra {}
-        if {$type eq "hv_nmos" && $w < 0.5} { set extra {gate_to_polycont 0.45} }
-        magic::gencell sg13g2::sg13_$type $name w $w l $l nf 1 botc 0 viasrc 0 viadrn 0 {*}$extra
-        select cell $name
-        set def [instance list celldef]
-        writeall force $def
-        set labels [label_mag $def.mag]
-        lassign [box values] bx1 by1 bx2 by2
-        set half [expr {($bx2 - $bx1) / 2}]
-        set cx [expr {($bx1 + $bx2) / 2}]
-        set cy [expr {($by1 + $by2) / 2}]
-        set dx [expr {abs([lindex [dict get $labels D] 0])}]
-        set dy [lindex [dict get $labels D] 1]
-        set gy [lindex [dict get $labels G] 1]
+    foreach item $devices {
+        lassign $item name type w l d gate s b
+        set dev [mos_device $name $type $w $l $base]
+        set dx [dict get $dev dx]
+        set half [dict get $dev half]
         set want [expr {max($last_right + 0.4 + $half, $last_column + 1.0 + $dx)}]
         set want [g $want]
-        # Under the trim array the gate falls right of the source, away from the bank's riser
-        if {$dir eq "up"} { set side -1 } else { set side 1 }
-        while {![columns_free [list [expr {$want + $side * ($dx + 0.5)}] [expr {$want - $dx}] [expr {$want + $dx}]]]} {
+        while {![columns_free [list [expr {$want - $dx - 0.5}] [expr {$want - $dx}] [expr {$want + $dx}]]]} {
             set want [expr {$want + 0.1}]
         }
-        set shift [expr {$want - $cx}]
-        if {$shift >= 0} { move e ${shift}um } else { move w [expr {-$shift}]um }
+        set dev [mos_move $dev $want]
         set cx $want
         set xd [expr {$cx - $dx}]
         set xs [expr {$cx + $dx}]
-        if {$dir eq "up"} { set xg [expr {$xd - 0.5}] } else { set xg [expr {$xs + 0.5}] }
-        set yd [expr {$cy + $dy}]
+        set xg [expr {$xd - 0.5}]
         set pad [expr {$base - 0.5}]
         foreach {xt net} [list $xd $d $xs $s] {
-            rect metal1 [expr {$xt - 0.12}] [expr {$pad - 0.15}] [expr {$xt + 0.12}] $yd
-            via via1 $xt $pad 0.24 0.3
-            rect metal2 [expr {$xt - 0.12}] [expr {$pad - 0.35}] [expr {$xt + 0.12}] [expr {$pad + 0.35}]
-            if {$dir ne "up" && [string match tu* $net]} {
-                lappend links [list $net $xt $pad]
-                continue
-            }
+            mos_pad $dev $xt $pad
             via via2 $xt $pad
-            if {$dir eq "up"} {
-                pin $net $xt [expr {$pad - 0.15}] up
-            } elseif {[string match tb* $net]} {
-                lappend risers [list $net $xt [expr {$pad - 0.15}]]
-            } else {
-                pin $net $xt [expr {$pad + 0.15}] down
-            }
+            pin $net $xt [expr {$pad - 0.15}] up
         }
-        rect metal2 [expr {$cx - 0.1}] [expr {$cy + $gy}] [expr {$cx + 0.1}] [expr {$jog + 0.15}]
-        rect metal2 [expr {min($xg, $cx) - 0.1}] [expr {$jog - 0.15}] [expr {max($xg, $cx) + 0.1}] [expr {$jog + 0.15}]
+        mos_gate $dev $xg $jog
         via via2 $xg $jog
-        if {$dir eq "up"} {
-            pin $gate $xg [expr {$jog - 0.15}] up
-        } else {
-            pin $gate $xg [expr {$jog + 0.15}] down
-        }
+        pin $gate $xg [expr {$jog - 0.15}] up
         set last_column [expr {max($xs, $xg)}]
         set last_right [expr {$cx + $half}]
-        lappend placed [list $name $cx $by1 $by2 $b]
+        lappend placed [list $name $cx [dict get $dev bottom] [dict get $dev top] $b]
     }
     return [list $last_right $placed]
 }
@@ -412,7 +415,7 @@ proc pump_cap {name x y top bottom} {
 }
 
 set balance_w 29.0  ;# wider needs slits
-set balance_h 12.5
+set balance_h 21.0
 
 # C_R (a) and C_L (b) units, ABBA over BAAB, inside a ring of dummies tied to ground. A
 # grounded TopMetal1 strip stands between units side by side, and the TopMetal2 lines run in
@@ -501,28 +504,49 @@ proc main_array {x0 y0} {
 }
 
 # Trim units and C_R's fixed twins in rows of one top net each, a bank to a row where it fills
-# one. Every bottom plate drops on a metal5 tab to a metal4 track in the gap under its row. A
-# bank's track ends at the risers from its own switches below; the top nets and the twins' net
-# fall to the channel on spines right of the array. The end units of a row are dummies shorted
-# to the row's top net through TopVia1; the one next to the spines also carries that net to its
-# track. Bank 5 rows stand either side of bank 4, the twins' rows outside them, and the small
-# banks fill the bottom row from the spines outward, so that each bank's wiring stays about as
-# long as its units need.
+# one. Every bottom plate drops on the same metal5 tab to a metal4 line under its row, and every
+# unit owns the same length of that line: a bank's track is one segment under its own units,
+# ended half a micron short of the next bank's, so that no two banks' tracks run side by side
+# and no tab crosses another bank's track. A bank's track reaches its one riser from its switches
+# below without passing another bank's units: the small banks' risers stand under their own
+# segments, and those of banks 4 and 5 climb right of the array, where bank 5's rows lie above
+# bank 4's so that neither track crosses the other's riser. The twins' net falls to the channel
+# on a spine right of those risers, and each row's top net runs on in TopMetal1 to a spine of its
+# own, so that no top net runs beside a bank's track. The end units of a row are dummies shorted
+# to the row's top net through TopVia1, and the spare unit of row 1 is bridged to its end unit on
+# metal5.
+set trim_pitch 2.94
+set spine_gap 13.5  ;# from the array's last column to the first spine, room for two switch groups
+# Units of row 1 from the spines outward (columns 1 to 16). Where two banks meet in it, the gap
+# between their plates is wider by trim_widen, so that the two couple by about 0.1 fF, not 0.23.
+set trim_small {lvl tb0 tb1 tb1 tb2 tb2 tb2 tb2 tb3 tb3 tb3 tb3 tb3 tb3 tb3 tb3}
+set trim_widen 1.0
+proc trim_unit_x {x0 c {r 0}} {
+    global trim_pitch trim_small trim_widen
+    set x [expr {$x0 + $trim_pitch * (17 - $c + 0.5)}]
+    if {$r != 1} { return $x }
+    for {set b 2} {$b <= min($c, 16)} {incr b} {
+        set a [lindex $trim_small [expr {$b - 2}]]
+        if {$a ne "lvl" && $a ne [lindex $trim_small [expr {$b - 1}]]} { set x [expr {$x - $trim_widen}] }
+    }
+    if {$c == 17} { return [expr {[trim_unit_x $x0 16 1] - $trim_pitch}] }
+    return $x
+}
 proc trim_array {x0 y0} {
-    set xp 2.94
+    global trim_pitch trim_small spine_gap risers bank_tracks
+    set xp $trim_pitch
     set yp 8.0
-    set small {tb0 lvl tb1 tb1 tb2 tb2 tb2 tb2 tb3 tb3 tb3 tb3 tb3 tb3 tb3 tb3}
-    set rows [list {vss {}} [list lvl $small] {rtop tf} {lvl tb5} {lvl tb4} {lvl tb5} {rtop tf} {vss {}}]
-    global risers bank_tracks
+    set rows [list {vss {}} [list lvl $trim_small] {rtop tf} {lvl tb4} {lvl tb5} {lvl tb5} {rtop tf} {vss {}}]
     set bank_tracks {}
     set spines {lvl vss rtop tf}
     set spine_x {}
     set i 0
     foreach n $spines {
-        dict set spine_x $n [expr {$x0 + 18 * $xp + 3.0 + 1.5 * $i}]
+        dict set spine_x $n [expr {$x0 + 18 * $xp + $spine_gap + 1.5 * $i}]
         incr i
     }
     set spine_top {}
+    set share [expr {$xp / 2 - 0.5}]
     for {set r 0} {$r < 8} {incr r} {
         lassign [lindex $rows $r] top units
         set yc [expr {$y0 + $yp * ($r + 0.5)}]
@@ -536,38 +560,27 @@ proc trim_array {x0 y0} {
                 lappend bottoms [lindex $units $c]
             }
         }
-        # tracks nearest the plates for the banks with the most units
-        set tracks {}
-        foreach n [lsort -unique $bottoms] {
-            if {$n ne $top} { lappend tracks [list $n [llength [lsearch -all $bottoms $n]]] }
-        }
-        set tracks [lsort -integer -decreasing -index 1 $tracks]
-        set tracks [concat [lmap item $tracks {lindex $item 0}] $top]
-        set ty {}
-        set k 0
-        foreach n $tracks {
-            dict set ty $n [expr {$yc - 1.6 - 0.8 * $k}]
-            incr k
-        }
-        set reach {}
-        set reach_right {}
+        set line1 [expr {$yc - 1.6}]
+        set xs_of {}
         for {set c 0} {$c < 18} {incr c} {
-            set xc [expr {$x0 + $xp * (17 - $c + 0.5)}]
+            set xc [trim_unit_x $x0 $c $r]
             cap_unit trim_${r}_$c $xc $yc 1.14
-            if {$c == 17 && $top ne "vss"} continue
+            if {($c == 0 || $c == 17) && $top ne "vss"} continue
             if {$c == 0 || $c == 17} {
                 set bottom $top
             } else {
                 set bottom [lindex $bottoms [expr {$c - 1}]]
             }
-            set yt [dict get $ty $bottom]
-            rect metal5 [expr {$xc - 0.15}] [expr {$yt - 0.15}] [expr {$xc + 0.15}] [expr {$yc - 1.0}]
-            via via4 $xc $yt 0.3 0.3
-            dict set reach $bottom $xc
-            if {![dict exists $reach_right $bottom]} { dict set reach_right $bottom $xc }
+            if {$bottom eq $top && $top ne "vss"} {
+                rect metal5 [expr {$xc + 1.0}] [expr {$yc - 1.0}] [expr {$xc + $xp - 1.0}] [expr {$yc + 1.0}]
+                continue
+            }
+            rect metal5 [expr {$xc - 0.15}] [expr {$line1 - 0.15}] [expr {$xc + 0.15}] [expr {$yc - 1.0}]
+            via via4 $xc $line1 0.3 0.3
+            dict lappend xs_of $bottom $xc
         }
-        set x_first [expr {$x0 + $xp * 0.5}]
-        set x_last [expr {$x0 + $xp * 17.5}]
+        set x_first [trim_unit_x $x0 17 $r]
+        set x_last [trim_unit_x $x0 0 $r]
         rect metal6 [expr {$x_first - 0.85}] [expr {$yc - 0.85}] [expr {$x_last + 0.85}] [expr {$yc + 0.85}]
         rect metal6 [expr {$x_first - 2.97}] [expr {$yc - 0.85}] $x_first [expr {$yc + 0.85}]
         rect metal5 [expr {$x_first - 2.97}] [expr {$yc - 1.175}] [expr {$x_first - 1.0}] [expr {$yc + 1.175}]
@@ -575,33 +588,60 @@ proc trim_array {x0 y0} {
         rect metal6 $x_last [expr {$yc - 0.85}] [expr {$x_last + 2.97}] [expr {$yc + 0.85}]
         rect metal5 [expr {$x_last + 1.0}] [expr {$yc - 1.175}] [expr {$x_last + 2.97}] [expr {$yc + 1.175}]
         via via5 [expr {$x_last + 2.07}] $yc 0.62 0.62
-        foreach n $tracks {
-            if {![dict exists $reach $n]} continue
-            set y [dict get $ty $n]
-            if {![dict exists $spine_x $n]} {
-                # a bank's track runs from its units to its own switches' risers below
-                set xl [dict get $reach $n]
-                set xr [dict get $reach_right $n]
-                foreach riser $risers {
-                    lassign $riser net xu
-                    if {$net ne $n} continue
-                    set xl [expr {min($xl, $xu)}]
-                    set xr [expr {max($xr, $xu)}]
-                }
-                rect metal4 [expr {$xl - 0.15}] [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
-                dict lappend bank_tracks $n $y
+        if {$top ne "vss"} {
+            # the top net runs on in TopMetal1 to its spine, far above the banks' tracks
+            set xs [dict get $spine_x $top]
+            rect metal6 $x_last [expr {$yc - 0.85}] [expr {$xs + 1.0}] [expr {$yc + 0.85}]
+            metal6_drop $top $xs $yc
+        }
+        dict for {n xs} $xs_of {
+            set xs [lsort -real $xs]
+            set y $line1
+            if {$n eq $top} {
+                set xl [expr {[lindex $xs 0] - 0.15}]
+            } else {
+                set xl [expr {[lindex $xs 0] - $share}]
+            }
+            if {[dict exists $spine_x $n]} {
+                set xs [dict get $spine_x $n]
+                rect metal4 $xl [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
+                via via3 $xs $y 0.3 0.3
+                if {![dict exists $spine_top $n] || [dict get $spine_top $n] < $y} { dict set spine_top $n $y }
                 continue
             }
-            set xs [dict get $spine_x $n]
-            rect metal4 [expr {[dict get $reach $n] - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y + 0.15}]
-            via via3 $xs $y 0.3 0.3
-            if {![dict exists $spine_top $n] || [dict get $spine_top $n] < $y} { dict set spine_top $n $y }
+            # a bank's segment, long enough for its riser
+            set xr [expr {[lindex $xs end] + $share}]
+            foreach riser $risers {
+                lassign $riser net xu
+                if {$net ne $n} continue
+                set xl [expr {min($xl, $xu - 0.15)}]
+                set xr [expr {max($xr, $xu + 0.15)}]
+            }
+            rect metal4 $xl [expr {$y - 0.15}] $xr [expr {$y + 0.15}]
+            dict lappend bank_tracks $n $y
         }
     }
     foreach n $spines {
         if {![dict exists $spine_top $n]} continue
         pin $n [dict get $spine_x $n] [expr {[dict get $spine_top $n] + 0.15}] down
     }
+    # Grounded shields on metal4 and metal5 between rows, so that no row's plates reach the next
+    # row's track: without them each row boundary coupled two banks by about 0.75 fF. Every unit
+    # sees the same shield above it and below its track. The metal5 shield comes down to half a
+    # micron above the plates, which takes about 0.24 fF from every unit alike and so lowers the
+    # trim step to about 0.10% of C_R. They are tied together left of the array and fall to the
+    # channel there.
+    set xl [expr {[trim_unit_x $x0 17 1] - 3.9}]
+    set xr [expr {[trim_unit_x $x0 0] + 3.2}]
+    for {set r 1} {$r < 8} {incr r} {
+        set y [expr {$y0 + $yp * $r}]
+        rect metal4 [expr {$xl - 0.3}] [expr {$y - 0.2}] $xr [expr {$y + 0.2}]
+        rect metal5 [expr {$xl - 0.3}] [expr {$y - $yp / 2 + 1.67}] $xr [expr {$y + 0.2}]
+        for {set c 0} {$c < 19} {incr c} { via via4 [expr {[trim_unit_x $x0 $c] + $xp / 2}] $y 0.3 0.3 }
+    }
+    rect metal5 [expr {$xl - 0.3}] [expr {$y0 + $yp - 0.2}] [expr {$xl + 0.3}] [expr {$y0 + 7 * $yp + 0.2}]
+    via via3 $xl [expr {$y0 + $yp}] 0.3 0.3
+    pin vss $xl [expr {$y0 + $yp + 0.15}] down
     return [expr {$x0 + $xp * 18 + 2.0}]
 }
 
@@ -614,7 +654,7 @@ set base 0.0
 set jog 6.0
 set trim_x 4.0
 set pump_x [list ghi [expr {$trim_x - 36.0}] gsh [expr {$trim_x - 18.0}]]
-set main_x [expr {$trim_x + 18 * 2.94 + 30.0}]
+set main_x [expr {$trim_x + 18 * $trim_pitch + 30.0}]
 
 proc arrays {y} {
     global trim_x main_x pump_x pump_size
@@ -633,24 +673,19 @@ set dry 0
 
 # DEVICE GROUPS
 set thick {MTF Mcl}
-set bank_grounds {MT5 MT4 MT3 MT2 MT1 MT0}
-set ties {MU0 MV0 MU1 MV1 MU2 MV2 MU3 MV3 MU4 MV4 MU5 MV5}
+set trim_switches {MT0 MU0 MV0 MT1 MU1 MV1 MT2 MU2 MV2 MT3 MU3 MV3 MT4 MU4 MV4 MT5 MU5 MV5}
 set driven {ghi {Mhi Mlo} gsh {Msh}}
 set by_name {}
 foreach dev $dac_mos { dict set by_name [lindex $dev 0] $dev }
 set thick_switches {}
 foreach n $thick { lappend thick_switches [dict get $by_name $n] }
-set tie_switches {}
-foreach n $ties { lappend tie_switches [dict get $by_name $n] }
-set ground_switches {}
-foreach n $bank_grounds { lappend ground_switches [dict get $by_name $n] }
 set pump_nmos {}
 set flop_nmos {}
 set flop_pmos {}
 set pumps {}
 foreach dev $dac_mos {
     lassign $dev name type w l d gate s b
-    if {$name in $thick || $name in $ties || $name in $bank_grounds || $name in {Mhi Mlo Msh}} continue
+    if {$name in $thick || $name in $trim_switches || $name in {Mhi Mlo Msh}} continue
     if {[string match g*_M* $name]} {
         if {$type eq "lv_nmos"} { lappend pump_nmos $dev } else { dict lappend pumps $b $dev }
     } elseif {$type eq "lv_nmos"} {
@@ -665,9 +700,9 @@ foreach cell $dac_cells {
     if {[string match trimb* [lindex $cell 0]]} { lappend trim_cells $cell } else { lappend logic_cells $cell }
 }
 
-proc nmos_group {devices x base jog {dir up}} {
-    lassign [mos_row $devices $x $base $jog $dir] right placed
-    tie_strip p vss [expr {$x - 1.5}] [expr {$right + 0.5}] $base $dir
+proc nmos_group {devices x base jog} {
+    lassign [mos_row $devices $x $base $jog] right placed
+    tie_strip p vss [expr {$x - 1.5}] [expr {$right + 0.5}] $base
     return $right
 }
 
@@ -707,31 +742,136 @@ foreach pump {ghi gsh} {
     set right [well_group $plain vdd [expr {$right + 5.0}] $base $jog]
 }
 
-# The trim switches stand under the trim array, right of the pumps. Each bank's bottom
-# plate rises on metal3 straight to its own row tracks, and only the gates, ground and ties fall
-# to the channel, which must then end below a fixed array height.
+# TRIM SWITCHES
+# The trim switches stand under the trim array, in one group for each bank: the tie MV and MU,
+# then the ground switch MT, with the bank's two drains side by side and joined on metal2 between
+# their pads. The bank's one riser leaves from MT's drain and climbs on metal3 to the bank's track.
+# The gate columns stand at the two ends of the group, and each gate climbs only just above its
+# own devices before it turns outward, so that no static line runs beside the riser; the tie's
+# middle node never leaves the group. Only the gates, ground and lvl fall to the channel, which
+# must then end below a fixed array height.
+proc trim_group {k lo hi prev base top} {
+    global by_name risers trim_comp_gap trim_upper_gap
+    set devs {}
+    set park -500
+    foreach name [list MT$k MU$k MV$k] {
+        lassign [dict get $by_name $name] name type w l
+        dict set devs $name [mos_device $name $type $w $l $base $park]
+        set park [expr {$park - 20}]
+    }
+    set mt [dict get $devs MT$k]
+    set mu [dict get $devs MU$k]
+    set mv [dict get $devs MV$k]
+    # centres and columns relative to the riser (MT's drain)
+    set c_mt [dict get $mt dx]
+    set c_mu [expr {min($c_mt - [dict get $mt half] - 1.0 - [dict get $mu half], -1.0 - [dict get $mu dx])}]
+    set c_mv [expr {min($c_mu - [dict get $mu half] - 0.4 - [dict get $mv half], $c_mu - [dict get $mu dx] - 1.0 - [dict get $mv dx])}]
+    set g_mt [expr {$c_mt + [dict get $mt dx] + 0.5}]
+    set flank [expr {0.2 + [dict get $trim_comp_gap $k]}]
+    set g_mv [expr {$c_mv - [dict get $mv dx] - 0.5}]
+    set x [g [expr {max($lo, $prev + 1.8 - $g_mv)}]]
+    while {1} {
+        set columns [list $x [expr {$x + $g_mt}] [expr {$x + $c_mt + [dict get $mt dx]}] \
+            [expr {$x + $g_mv}] [expr {$x + $c_mv - [dict get $mv dx]}] [expr {$x - $flank}]]
+        if {[columns_free $columns]} break
+        set x [expr {$x + 0.05}]
+    }
+    if {$x > $hi} { error "bank $k's riser at $x leaves its segment ($lo to $hi)" }
+    set mt [mos_move $mt [expr {$x + $c_mt}]]
+    set mu [mos_move $mu [expr {$x + $c_mu}]]
+    set mv [mos_move $mv [expr {$x + $c_mv}]]
+    # pads, left and right: MV on lvl and tu, MU on tu and tb, MT on tb and vss
+    set pad [expr {$base - 0.5}]
+    foreach dev [list $mv $mu $mt] {
+        set cx [dict get $dev cx]
+        set dx [dict get $dev dx]
+        mos_pad $dev [expr {$cx - $dx}] $pad
+        mos_pad $dev [expr {$cx + $dx}] $pad
+    }
+    # tie's middle node and the bank's drains, each joined between its two pads
+    foreach {a b} [list $mv $mu $mu $mt] {
+        set xa [expr {[dict get $a cx] + [dict get $a dx]}]
+        set xb [expr {[dict get $b cx] - [dict get $b dx]}]
+        rect metal2 [expr {$xa - 0.12}] [expr {$pad - 0.12}] [expr {$xb + 0.12}] [expr {$pad + 0.12}]
+    }
+    via via2 $x $pad
+    lappend risers [list tb$k $x [expr {$pad - 0.15}]]
+    set x_lvl [expr {[dict get $mv cx] - [dict get $mv dx]}]
+    via via2 $x_lvl $pad
+    pin lvl $x_lvl [expr {$pad + 0.15}] down
+    set x_vss [expr {[dict get $mt cx] + [dict get $mt dx]}]
+    via via2 $x_vss $pad
+    pin vss $x_vss [expr {$pad + 0.15}] down
+    # Up to row 1 every riser climbs between two lvl flanks, which give the bank as much lvl
+    # capacitance as it has fixed capacitance to ground: the group's wiring (about 0.37 fF) and
+    # the tie's channels and junctions (about 0.7 fF, seen in the bank weights fitted to the trim
+    # steps before the flanks). The right flank starts above MT's source pad and joins the left
+    # one on metal2 under the riser. Above row 1 the riser of bank 4 or 5 has one lvl flank, as far
+    # from it as balances its coupling to the substrate, so that its length adds no fixed weight.
+    set y_c [trim_line 1]
+    set x_l [expr {$x - $flank}]
+    set x_r [expr {$x + $flank}]
+    pin lvl $x_l $y_c down
+    rect metal3 [expr {$x_r - 0.1}] [expr {$pad + 0.5}] [expr {$x_r + 0.1}] $y_c
+    set y_b [expr {$y_c - 0.95}]
+    rect metal2 [expr {$x_l - 0.1}] [expr {$y_b - 0.15}] [expr {$x_r + 0.1}] [expr {$y_b + 0.15}]
+    via via2 $x_l $y_b
+    via via2 $x_r $y_b
+    if {$top > $y_c} {
+        set x_u [expr {$x - 0.2 - [dict get $trim_upper_gap $k]}]
+        rect metal3 [expr {$x_u - 0.1}] [expr {$y_c - 0.2}] [expr {$x_l + 0.1}] $y_c
+        rect metal3 [expr {$x_u - 0.1}] [expr {$y_c - 0.2}] [expr {$x_u + 0.1}] $top
+    }
+    # gates: the tie's two over their own tops to the left end, the ground switch's to the right
+    set jog [expr {max([dict get $mu top], [dict get $mv top]) + 0.45}]
+    set xg [expr {$x + $g_mv}]
+    mos_gate $mv $xg $jog
+    mos_gate $mu $xg $jog
+    via via2 $xg $jog
+    pin trimb$k $xg [expr {$jog + 0.15}] down
+    set jog [expr {[dict get $mt top] + 0.45}]
+    set xg [expr {$x + $g_mt}]
+    mos_gate $mt $xg $jog
+    via via2 $xg $jog
+    pin trim$k $xg [expr {$jog + 0.15}] down
+    tie_strip p vss [expr {$x + $g_mv - 1.1}] [expr {$x + $g_mt + 0.3}] $base down
+    return [expr {$x + $g_mt}]
+}
+
+# Gaps from each riser to its lvl flanks: both flanks up to row 1, and the one flank of banks 4
+# and 5 above. They compensate what is left of each bank's fixed weight, so that the weights
+# fitted to trim_steps on the extracted core stand within 0.1 fF of 2^k units. They differ
+# where a bank's end units face lvl dummies (bank 0, bank 3, and the row ends of banks 4 and 5)
+# and with the length of the risers of banks 4 and 5; a change of 0.01 um on both flanks moves
+# a small bank's weight by about 0.03 fF.
+set trim_comp_gap {0 0.60 1 0.55 2 0.535 3 0.58 4 0.585 5 0.55}
+set trim_upper_gap {4 1.6 5 1.77}
 set arrays_y 40.0
 set under_base [expr {$arrays_y + 2.0}]
-set under_jog [expr {$under_base + 6.0}]
 foreach p $pins { lappend taken [lindex $p 1] }
 set first_under [llength $pins]
-set under_right [nmos_group $ground_switches [expr {max($right, $trim_x) + 2.0}] $under_base $under_jog down]
-set under_right [nmos_group $tie_switches [expr {$under_right + 4.0}] $under_base $under_jog down]
+# each small bank's riser under its own segment of row 1, the others right of the array
+set share [expr {$trim_pitch / 2 - 0.5}]
+set last [expr {max($right, $trim_x)}]
+# each riser's top: line 1 of the bank's highest row
+proc trim_line {r} {
+    global arrays_y
+    return [expr {$arrays_y + 8.0 * ($r + 0.5) - 1.6 + 0.15}]
+}
+foreach k {3 2 1 0} {
+    set cs [lsearch -all -exact $trim_small tb$k]
+    set lo [expr {[trim_unit_x $trim_x [expr {[lindex $cs end] + 1}] 1] - $share + 0.3}]
+    set hi [expr {[trim_unit_x $trim_x [expr {[lindex $cs 0] + 1}] 1] + $share - 0.3}]
+    if {$k == 3} { set lo [expr {($lo + $hi) / 2}] }
+    set last [trim_group $k $lo $hi $last $under_base [trim_line 1]]
+}
+set lo [expr {[trim_unit_x $trim_x 0] + $trim_pitch / 2 + 2.6}]
+set hi [expr {[trim_unit_x $trim_x 0] + $trim_pitch / 2 + $spine_gap - 3.0}]
+foreach {k r} {4 3 5 5} {
+    set last [trim_group $k $lo $hi $last $under_base [trim_line $r]]
+}
 foreach p [lrange $pins $first_under end] { lappend taken [lindex $p 1] }
 foreach r $risers { lappend taken [lindex $r 1] }
-
-# A tie's middle node joins its two devices on metal2 under the row and never reaches the channel.
-set link_ends {}
-foreach link $links {
-    lassign $link net x y
-    dict lappend link_ends $net $x
-    dict set link_y $net $y
-}
-dict for {net xs} $link_ends {
-    set xs [lsort -real $xs]
-    set y [dict get $link_y $net]
-    rect metal2 [expr {[lindex $xs 0] - 0.12}] [expr {$y - 0.12}] [expr {[lindex $xs end] + 0.12}] [expr {$y + 0.12}]
-}
 
 set x [cell_row $trim_cells [expr {$right + 6.0}] $base]
 set right [nmos_group $thick_switches [expr {$x + 3.0}] $base $jog]
@@ -758,13 +898,10 @@ arrays $arrays_y
 channel $tracks $comp_band
 
 # BANK RISERS
-# The first riser of a bank climbs to every row of the bank; the others stop at the lowest.
-set climbed {}
+# A bank's riser climbs to every row of the bank.
 foreach riser $risers {
     lassign $riser net x y
     set ys [lsort -real [dict get $bank_tracks $net]]
-    if {$net in $climbed} { set ys [lrange $ys 0 0] }
-    lappend climbed $net
     rect metal3 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {[lindex $ys end] + 0.15}]
     foreach yt $ys { via via3 $x $yt 0.3 0.3 }
 }
