@@ -224,7 +224,8 @@ except the two preamp_step rows, which come from the deck with the macro as VP's
 
 The comparator's three decision times lie within 0.02 ns of each other at every crossing, so the
 table gives the longest. The trim step is 0.102 to 0.111% and the best code 32 to 35 over every
-DAC run.
+DAC run. The DAC rows come from the trim array as it was before its banks' tracks were redrawn
+(design notes, Layout); the crossings have not been run on the present core.
 
 Preamp settling with the macro as its load
 ------------------------------------------

@@ -486,6 +486,25 @@ Layout
   With the smaller plate the planted layout fault (the plate strapped to lvl) moves the error to
   only +4.25% at tt, +4.63% at ff_hot and +4.04% at ss_hot, so the core's ratio row catches it
   with little to spare.
+- The drawn trim array was not binary. Stepping C_L/C_R through every trim code on the extracted
+  core (trim_steps) gave a largest step of 0.91% (tt) to 0.98% (ff_hot) of C_R, at the carry from
+  code 31 to 32, and 16 to 20 of the 63 steps went down. The banks' bottom-plate tracks ran side by
+  side under row 1 and coupled by about one unit (bank 0 to 1 1.84 fF, 2 to 3 2.56 fF, 4 to 5
+  2.45 fF, against a 2.14 fF unit), and lvl reached the banks out of proportion (1.17 fF on bank 0,
+  0.77 fF on bank 1). A coupling between two banks counts in C_L only while their bits differ, so
+  the bits did not add. The ratio bench read codes 0, 32 and 63 only and could not see it. Each
+  bank's track is now one segment under its own units, each bank has its own switch group and one
+  riser, bank 5's two rows stand together above bank 4's, grounded Metal4 and Metal5 shields run
+  between the rows, and each riser climbs between lvl flanks sized to the bank's fixed capacitance
+  to ground. The first try (segments and shields alone) left 0.30%, from about 0.7 fF of tie and
+  junction capacitance a bank that nothing matched; the flanks brought it to 0.140%, and wider gaps
+  between the banks' plates in row 1 to 0.136 to 0.140%, with too little margin. The Metal5 shield,
+  0.5 um above the plates, lowers every unit alike and brought the mean step to about 0.105%. The
+  couplings between banks are now 0.094 fF (banks 0 to 3) and 0.007 fF (4 to 5), and the largest
+  step is 0.121 (ss_cold) to 0.127% (tt) with every step positive (trim_steps, extracted, no
+  mismatch). C_R's balance plate grew from 12.5 to 21 um for the added lvl wiring, the best code
+  is 32 at the four corners (ratio, no mismatch), and the core grew from 53028 to 55827 um2. Code 0
+  still reads 0.015 to 0.022% below the line of the others, so the step from 0 to 1 is the largest.
 
 Benches
 -------
@@ -501,6 +520,11 @@ Benches
   at tt the gain-10 deck stopped with 'timestep too small' during the warm-up. The channel decks set
   ngspice's rshunt to 1e12 (1 TOhm from every node to ground, under 1 pA at these levels), with which
   the operating point converges by gmin stepping.
+- Once the CDS's bottom plates sat on VREF, the channel and repeat decks' operating point failed at
+  ff_hot even through the transient fallback. Skipping the first direct Newton solve (noopiter)
+  cured both, but with it the gain-10 deck stopped with 'timestep too small' 25.47 us in, inside a
+  clock edge, at tt (whole run). The channel, repeat, fast and frame decks set noopiter; the gain-10
+  deck does not, and converges at tt (18.89 LSB, 63.73 uW, bench run).
 - The whole-channel decks stopped with 'timestep too small' part way through, about once in 5 to 30
   us of simulated time, at any corner, and ngspice named no node or a quiet one (vref). Every stop
   fell within a few ns of a clock edge. In scratch copies, more Newton iterations (itl4), gmin, KLU,

@@ -245,11 +245,16 @@ in signoff/pending with their reasons.
    * - VP load
      - With the macro on VP, gain 10 missed its settling (0.6 to 1.7 mV) at every corner.
      - high
-     - Comparator biased from the termination's diode; bottom plates on VREF; hold-node replicas end on
-       VP and IN.
+     - Comparator biased from the termination's diode; bottom plates on VREF; hold-node replicas on VP
+       and IN.
      - Rows settle_gain1 and settle_gain10.
    * - Power-up
      - Reset released 0.9 us after the supplies: the first frame's code was far off at every corner.
      - medium
      - Hold reset 20 us after the supplies and IBIAS; discard the first frame.
      - README (use).
+   * - Trim bits
+     - Neighbouring trim banks coupled by about one unit on the drawn core: steps up to 0.98% of C_R.
+     - high
+     - Bank tracks in segments, shields between rows, lvl flanks matched to each bank.
+     - Rows trim_step_largest, trim_step_positive.
