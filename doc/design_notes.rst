@@ -87,6 +87,12 @@ Preamplifier
   says so. At ss, 1.32 V and 85 C gain 10 gives 283 uV, the smallest margin: there VP overshoots by
   13 mV after slewing and the boosters bring it back with a time constant of about 70 ns (scratch
   run with the booster nodes saved). The preamp alone with 0.85 pF on VP settles to 51 uV there.
+  The whole run on these circuits gave the same settling figures. The channel's codes rose by 2 to
+  3 (136, 373, 620 and 859 at ss_cold, from 134, 371, 617 and 856), and the second level's move by
+  one code against the others took the fit at trim code 32 from 2.9 to 3.2 LSB at ss_cold against
+  the 3 LSB own row. At code 32 the DAC schematic's C_L lies about 2.8% above C_R, so the carry into
+  512 makes the middle step 247 codes against 237 and 239; the row waits for a trimmed channel and
+  stands in the open items.
 - The PMOS of the bottom switch first had its well on VDD. Its junction and GIDL leakage into the
   joined plates raised the full-scale droop at ff_hot from 0.07 to 0.20 LSB and the zero-scale droop
   from 1.03 to 1.16 LSB (cds_droop, 1 um device). With its well on VREF they are 0.13 and 1.09 LSB,
@@ -174,7 +180,9 @@ CDS and comparator
   125 to 387 uV higher, while the negative rail agreed within 0.1 mV. At ss_hot the small shift
   crosses the carry into 736, where the untrimmed DAC (code 32) takes its larger steps. The cause of
   the first frame's offset (the bias filter or the preamp's reset state after the operating point)
-  is not isolated; the row still compares the first two frames.
+  is not isolated; the row still compares the first two frames. Once the comparator took its bias
+  from the termination's diode and the CDS's bottom plates sat on VREF, the first two frames gave
+  the same code at the four corners (743, 738, 739 and 746, whole run).
 - A kit latch on the inverted clock first served in place of that flip-flop. It closed at the same
   rising edge that raised its input, and the 12.8 MHz channel deck stopped with 'timestep too small'
   at its first clock edge (79 ns at tt); the flip-flop samples an input that has been steady for

@@ -26,8 +26,7 @@ in signoff/pending with their reasons.
      - A clear with no firing (clocks 0 to 8) is not gated; only a clear after a firing waits for
        done. The DAC gates its clear with the retimed comp_en.
      - Row channel_repeat (one level above mid-scale in two consecutive frames, at every corner),
-       met at every corner in the last whole run and still reported without gating; the logic
-       bench is not built yet.
+       met at every corner in the last whole run; the logic bench is not built yet.
    * - DR2
      - A PMOS-input StrongARM has at most 0.45 V of source-gate voltage at 0.6 V input, 1.08 V and
        -40 C, and needs about 100 ns to decide.

@@ -24,57 +24,57 @@ at 100 kS/s (64 clocks at 6.4 MHz). The serial DAC has two equal capacitors, C_R
 
 The figures below come from ngspice at the four corners of the specification: tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), from the last whole run
-(`.ci/run` on a clean clone of commit 79eb296), which ended with SIGNOFF OPEN for
+(`.ci/run` on a clean clone of commit 06388ba), which ended with SIGNOFF OPEN for
 signoff/pulskip.toml (every failure on signoff/pending) and SIGNOFF PASS for signoff/sar_core.toml.
-The run before it, on the same circuits and benches, gave the same figures. The ratio and the DAC
-benches (dac_timing, dac_hold, dac_cl) simulate the extracted sar_core. The channel decks and the
-termination, preamp, CDS and comparator benches simulate the schematics. The worst corner is given.
+The ratio, trim_steps and DAC benches (dac_timing, dac_hold, dac_cl) simulate the extracted
+sar_core. The channel decks and the termination, preamp, CDS and comparator benches simulate the
+schematics. The worst corner is given.
 
 | Row | Limit | Worst figure | Bench |
 |---|---|---|---|
-| Gain-10 slope for 1.1 mV steps at IN, trim code 11 (the DAC schematic's best code at tt), IN steps of 10 to 13 mV; holds on a trimmed channel, not at code 32 | 17.86 to 19.74 LSB | 18.53 LSB (tt) | gain10 |
-| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 63.8 uW (tt) | gain10 |
+| Gain-10 slope for 1.1 mV steps at IN, trim code 11 (the DAC schematic's best code at tt), IN steps of 10 to 13 mV; holds on a trimmed channel, not at code 32 | 17.86 to 19.74 LSB | 18.89 LSB (tt) | gain10 |
+| Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 63.7 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
-| Preamp settling, gain 1, 600 ns after a full-range step | 300 uV | 130 uV (tt) | preamp_step |
-| Preamp settling, gain 10 | 300 uV | 219 uV (ff_hot) | preamp_step |
+| Preamp settling, gain 1, 600 ns after a full-range step, the macro as VP's load and the sensor's follower on IN | 300 uV | 67 uV (tt) | preamp_step |
+| Preamp settling, gain 10, the same load | 300 uV | 188 uV (ss_cold) | preamp_step |
 | Phase margin, gain 1 | 60 deg | 62.4 deg (tt) | preamp_loop |
 | Phase margin, gain 10 | 60 deg | 79.3 deg (ff_hot) | preamp_loop |
 | Phase margin in reset, C_pre on VP (own row) | 45 deg | 48.7 deg (ss_cold) | preamp_loop |
 | Gain-10 noise at IN, .noise estimate with CDS weighting plus kT/C | 110 uV | 105 uV (ff_hot) | noise |
 | Noise, stretch | 55 uV | missed, 105 uV | noise |
-| Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 9.69 ns (ss_cold) | comparator |
-| Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 6.46, 5.21 and 5.21 mV (ff_hot), 5.29, 4.16 and 3.94 mV (tt) | comparator_offset |
-| Change of comparator offset from 0.05 to 0.59 V, sigma of 20 samples (own row) | 3 mV | 2.01 mV (tt) | comparator_offset |
+| Comparator decision, 0.25 LSB at 0.05, 0.3, 0.59 V (own rows) | 20 ns | 8.94 ns (ss_cold) | comparator |
+| Comparator offset sigma at 0.05, 0.3 and 0.59 V, 20 samples (own rows, reported) | 3 mV budget | over budget: 6.43, 5.21 and 5.21 mV (ff_hot), 5.47, 4.17 and 3.95 mV (tt) | comparator_offset |
+| Change of comparator offset from 0.05 to 0.59 V, sigma of 20 samples (own row) | 3 mV | 2.09 mV (tt) | comparator_offset |
 | Comparator decision unchanged with its clock 2 ns either side of the share switch's opening (own row) | 0 wrong | 0 of 12 at every corner | comparator_share |
-| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 29.3 to 36.9 mV | cds |
-| Full-scale headroom below the top DAC level (own row) | 20 mV | 22.6 mV (ff_hot) | cds |
-| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.026 LSB (ss_hot) | cds |
-| C_samp track settling across the VP swing (own row) | 150 uV | missed, 380 uV (ss_cold) | cds_track |
-| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.04 LSB (ff_hot) | cds_droop |
-| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.066 LSB (ff_hot) | cds_droop |
-| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 2.26% (ss_cold) | cds_startup |
-| DAC share settling at V_L = 0.45 V, drawn core (own row) | 146 uV | 1.96 uV (ss_cold) | dac_timing |
-| DAC bit edge 5 ns either side of the rising edge, drawn core (own row) | 59 uV | 3.38 uV (ff_hot) | dac_timing |
-| DAC bit edge 5 ns either side of the retiming falling edge moves the level, drawn core (own row) | at least 59 uV | 299874 uV (ss_hot) | dac_timing |
+| V_ZERO, comparator on the held node (own rows) | 25 to 39.4 mV | 30.0 to 37.8 mV | cds |
+| Full-scale headroom below the top DAC level (own row) | 20 mV | 21.6 mV (ff_hot) | cds |
+| Dark frame after a full-scale frame (own row) | 0.25 LSB | 0.052 LSB (ss_cold) | cds |
+| C_samp track settling across the VP swing (own row) | 150 uV | missed, 248 uV (ss_cold) | cds_track |
+| Held node droop over 55 clocks, zero scale (own row) | 0.25 LSB | missed, 1.09 LSB (ff_hot) | cds_droop |
+| Held node droop over 55 clocks, full scale (own row) | 0.25 LSB | 0.13 LSB (ff_hot) | cds_droop |
+| Negative rail 32 clocks after power-up, from its settled level (own row) | 10% | 2.24% (ss_cold) | cds_startup |
+| DAC share settling at V_L = 0.45 V, drawn core (own row) | 146 uV | 1.23 uV (ss_cold) | dac_timing |
+| DAC bit edge 5 ns either side of the rising edge, drawn core (own row) | 59 uV | 3.39 uV (ff_hot) | dac_timing |
+| DAC bit edge 5 ns either side of the retiming falling edge moves the level, drawn core (own row) | at least 59 uV | 299503 uV (ss_hot) | dac_timing |
 | Bench bit edges from the measured CLK crossings (own row) | at least 4 ns | 4.32 ns (ff_hot) | dac_timing |
-| DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.59 LSB (ff_hot) | dac_hold |
+| DAC hold on the drawn core: drift of C_L or C_R over 10 clocks, every switch off (own row) | 1 LSB | 0.58 LSB (ff_hot) | dac_hold |
 | Largest gate voltage across an lv device of the DAC's boosters, ff_hot, drawn core (own row) | 1.32 V | missed, 1.67 V | dac_hold |
-| Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.66 LSB (ss_cold) | dac_cl |
-| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.23 to +0.24%, all 80 runs | ratio |
-| Trim codes spare at the nearer end, drawn core | 4 | 29 | ratio |
-| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.102 to 0.110%, all 80 runs | ratio |
-| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 53028 um2 | sar_core.toml |
-| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | -0.13 to +0.11% | sar_core.toml |
+| Share level error from C_L/C_R's change over 0 to 0.6 V, drawn core (own row) | 0.12 LSB | missed, 0.47 LSB (ss_cold) | dac_cl |
+| Untrimmed C_L to C_R ratio error, 20 mismatch samples a corner, drawn core | +-4.2% | -0.06 to +0.12%, all 80 runs | ratio |
+| Trim codes spare at the nearer end, drawn core | 4 | 30 | ratio |
+| Trim step, drawn core (own row, DR7) | 0.15% of C_R | 0.103 to 0.109%, all 80 runs | ratio |
+| Largest step between adjacent trim codes, every code, drawn core, no mismatch (own row) | 0.15% of C_R | 0.127% (tt); 0.121 to 0.127% at the four corners | trim_steps |
+| Steps between adjacent trim codes that do not raise C_L/C_R, drawn core (own row) | 0 | 0 of 63 at every corner | trim_steps |
+| sar_core: DRC errors, LVS | 0, match | 0 errors, LVS match; 55827 um2 | sar_core.toml |
+| sar_core: untrimmed ratio error on the extracted core, no mismatch (own row) | +-4.2% | +0.018 to +0.044%, best code 32 at the four corners | sar_core.toml |
 | Channel at trim code 32: codes of four Inject levels rise (own row) | rising | rising at every corner | channel |
-| Channel at trim code 32: distance from the fitted line (own row) | 3 LSB | 2.9 LSB (ss_cold); 2.6 at tt, 2.2 at ss_hot, 1.0 at ff_hot | channel |
-| One level above mid-scale in two frames (DR1) | same code | missed at ss_hot (734, then 736) and ff_hot (745, then 744); same code at tt and ss_cold | channel_repeat |
-| Gain-1 step at IN against the Inject line (own row) | 3 LSB | 1.62 LSB (ff_hot) | channel_repeat |
-| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 7.2 LSB (tt), codes rising | channel_fast |
+| Channel at trim code 32: distance from the fitted line (own row) | 3 LSB | missed, 3.2 LSB (ss_cold); 2.3 at tt, 2.6 at ss_hot, 1.2 at ff_hot | channel |
+| One level above mid-scale in two frames (DR1) | same code | same code at every corner: 743 (tt), 738 (ss_cold), 739 (ss_hot), 746 (ff_hot) | channel_repeat |
+| Gain-1 step at IN against the Inject line (own row) | 3 LSB | 0.35 LSB (tt) | channel_repeat |
+| Channel at 12.8 MHz, stretch, trim code 32 | 3 LSB | missed, 5.5 LSB (tt), codes rising | channel_fast |
 
 At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
-to codes 138, 376, 622 and 862, and 0.4 V on Inject to 741 in two consecutive frames. In the first
-frame after reset the held level sits 0.13 to 0.16 LSB below the later frames' (design notes), which
-at ss_hot and ff_hot changes the code of the repeated level.
+to codes 141, 379, 624 and 864, and 0.4 V on Inject to 743 in two consecutive frames.
 
 The rows not met, and the parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
@@ -83,10 +83,11 @@ comparator schematics, not the extracted sar_core. The drawn comparator's wiring
 inside the extracted core it now decides right at 0.25 LSB with about 0.1 mV of offset (it had 5 to
 7 mV, and kicked its input by 2 mV, design notes). On the drawn core the channel fails the 3 LSB fit
 at its best trim code at tt, ss_hot and ss_cold, with the codes rising (channel deck with the
-extracted sar_core at the trim code nearest C_L = C_R, bench runs), so the linearity row is missed
-by the circuit as built, not only unmeasured. A probed frame on an earlier step of the wiring showed
-the comparator's input stage, with about 45 fF of wiring on each output, still recovering from the
-clear of C_L when it fires. Until the trim procedure exists, the channel
+extracted sar_core at the trim code nearest C_L = C_R, bench runs made before the trim banks were
+redrawn and the comparator's bias moved to the termination's diode, not repeated since), so the
+linearity row is missed by the circuit as built, not only unmeasured. A probed frame on an earlier
+step of the wiring showed the comparator's input stage, with about 45 fF of wiring on each output,
+still recovering from the clear of C_L when it fires. Until the trim procedure exists, the channel
 bench runs at trim code 32 and names its fit for that code, so the specification's linearity and
 monotonicity rows, which hold at the procedure's code, stay open. The power figure adds the
 controller's budgeted 10 uW, because d_cosim draws no current and the flow that would report the
@@ -118,6 +119,10 @@ block's rows there. The last two have been run for the preamp's step bench only,
 margin is 282.9 uV against 300 uV at ss, 1.32 V and 85 C. The preamp's reset-mode margin is
 missed at ss with bcs capacitors (44.2 against 45 deg), and three ratio runs at the cold crossings
 stopped before the ratio deck's pacing was widened.
+
+In the drawn core each trim bank's bottom plate runs on one track segment under its own units, with
+its own switches and riser, and grounded shields stand between the rows, so that neighbouring banks
+couple by under 0.1 fF against a 2.14 fF unit and the bits add in binary (trim_steps, above).
 
 ![sar_core layout](doc/sar_core.png)
 
@@ -169,17 +174,16 @@ Magic come with the design machines, pytest and numpy from PyPI.
 
 ## Run time
 
-The last whole `.ci/run` on a clean clone (commit 79eb296), with an empty HOME and shared/ beside it
-(read-only), took 2852 s (48 minutes) on 8 cores, against the plan's budget of about 25 minutes and
-81 minutes in the last whole run before the delays in the comparator and the DAC became single
-stages; the run before it, on the same circuits, spent 2406 s on signoff/pulskip.toml alone.
-ngspice's analysis time per run, with all cores busy: channel (45 us, four frames after 32 clocks of
-warm-up) 878 to 984 s; gain10 893 s; channel_fast 835 s; channel_repeat (35 us) 656 to 720 s;
-ratio on the extracted core 33 s a sample on average (at most 47 s); dac_hold (three extracted
-cores) 333 to 344 s; dac_timing 62 to 73 s. The CDS decks took about 5 to 9 minutes of wall time
-each, the comparator offset samples under a minute each. signoff runs the benches in the order of
-the rows, so the 80 ratio samples start beside the first channel decks and channel_repeat and
-channel_fast start only after them; one 45 us channel deck, about 15 minutes, is the shortest that
-a whole run can take. The sar_core configuration (DRC, LVS, extraction, its ratio at four corners
-and its layout fault) took about 2 minutes. On a 2-core machine the same run would take about
-three hours.
+The last whole `.ci/run` on a clean clone (commit 06388ba), with an empty HOME and shared/ beside it
+(read-only), took 2820 s (47 minutes) on 8 cores, against the plan's budget of about 25 minutes;
+signoff/pulskip.toml spent 2742 s on its benches. ngspice's analysis time per run, with all cores
+busy: channel (45 us, four frames after 32 clocks of warm-up) 731 to 817 s; gain10 731 s;
+channel_fast 727 s; channel_repeat (35 us) 565 to 638 s; preamp_step (two whole macros) 140 to
+177 s; ratio on the extracted core 29 s a sample on average (at most 32 s); dac_hold (three
+extracted cores) 268 to 298 s; dac_timing 57 to 64 s. trim_steps (64 trim codes on the extracted
+core) took about 9.5 minutes of wall time a corner, the CDS decks 2 to 7.5 minutes each, the
+comparator offset samples under a minute each. signoff runs the benches in the order of the rows,
+so the 80 ratio samples start beside the first channel decks and channel_repeat and channel_fast
+start only after them; one 45 us channel deck, about 13 minutes, is the shortest that a whole run
+can take. The sar_core configuration (DRC, LVS, extraction, its ratio at four corners and its
+layout fault) took about 75 s. On a 2-core machine the same run would take about three hours.
