@@ -6,10 +6,8 @@ pulskip channel: four Inject levels across the unity-gain range at gain 1
 .param vinj=0.6 inject1=0.05 inject2=0.19 inject3=0.33 inject4=0.47 inject5=0 inject6=0 inject7=0
 .param vg_ped=1.70 sensor1=0 sensor2=0 sensor3=0 sensor4=0 sensor5=0 sensor6=0 sensor7=0
 .include channel_frames.cir
-* ngspice's first direct Newton solve is skipped (noopiter): at ff_hot, once the CDS's bottom plates sat on
-* VREF, the operating point's transient fallback failed in the channel and repeat decks without it
+* noopiter: see channel_frames.cir, which sets the other options, xtrtol among them
 .options noopiter
-* channel_frames.cir sets the options, xtrtol among them
 .include channel_measures.cir
 .save v(inj) v(in) i(Vcount)
 .tran 1n 45.1u 0 10n

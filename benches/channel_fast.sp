@@ -6,8 +6,7 @@ pulskip channel at 12.8 MHz: four Inject levels across the unity-gain range at g
 .param vinj=0.6 inject1=0.05 inject2=0.19 inject3=0.33 inject4=0.47 inject5=0 inject6=0 inject7=0
 .param vg_ped=1.70 sensor1=0 sensor2=0 sensor3=0 sensor4=0 sensor5=0 sensor6=0 sensor7=0
 .include channel_frames.cir
-* ngspice's first direct Newton solve is skipped (noopiter): at ff_hot, once the CDS's bottom plates sat on
-* VREF, the operating point's transient fallback failed in the channel and repeat decks without it
+* noopiter: see channel_frames.cir
 .options noopiter
 .include channel_measures.cir
 .save v(inj) v(in) i(Vcount)

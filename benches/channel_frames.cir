@@ -14,8 +14,10 @@
 * 55 falling edges of the conversion stayed within 1.7 uV with xtrtol 2 and within 1.6 uV without it,
 * and the held node within 52.6 and 45.4 uV (mean 3.1 and 2.4 uV), for 19% fewer time points
 * (frame at tt). xtrtol=3 shifted the held node by 52 uV on average and is not used.
-* The operating point converges only through ngspice's transient fallback; each deck says whether it
-* skips the first direct Newton solve (noopiter).
+* The operating point converges only through ngspice's transient fallback. Each deck sets noopiter
+* (skip the first direct Newton solve) or not: without it the fallback failed at ff_hot in the
+* channel and repeat decks once the CDS's bottom plates sat on VREF, and with it the gain-10 deck
+* stopped at a clock edge at tt.
 .options method=gear reltol=1e-3 rshunt=1e12 xtrtol=2
 
 * SUPPLIES, REFERENCE AND BIAS

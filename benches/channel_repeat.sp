@@ -7,8 +7,7 @@ pulskip channel: one level above mid-scale in two consecutive frames, then a ste
 * The follower passes about 0.84 of its gate step, so IN steps by about 0.40 V
 .param vg_ped=1.70 sensor1=0 sensor2=0 sensor3=0.476 sensor4=0 sensor5=0 sensor6=0 sensor7=0
 .include channel_frames.cir
-* ngspice's first direct Newton solve is skipped (noopiter): at ff_hot, once the CDS's bottom plates sat on
-* VREF, the operating point's transient fallback failed in the channel and repeat decks without it
+* noopiter: see channel_frames.cir
 .options noopiter
 
 * CODES AND LEVELS

@@ -6,8 +6,7 @@ pulskip: one frame at gain 1 with 0.33 V on Inject
 .param vinj=0.6 inject1=0.33 inject2=0 inject3=0 inject4=0 inject5=0 inject6=0 inject7=0
 .param vg_ped=1.70 sensor1=0 sensor2=0 sensor3=0 sensor4=0 sensor5=0 sensor6=0 sensor7=0
 .include channel_frames.cir
-* ngspice's first direct Newton solve is skipped (noopiter): at ff_hot, once the CDS's bottom plates sat on
-* VREF, the operating point's transient fallback failed in the channel and repeat decks without it
+* noopiter: see channel_frames.cir
 .options noopiter
 .meas tran code find par('1000*i(Vcount)') at={t0+64*tclk+30n}
 .save i(Vcount)

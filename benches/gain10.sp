@@ -12,8 +12,8 @@ pulskip at gain 10: four sensor steps 1.1 mV apart at IN, and the power over who
 * The controller's power budget, added until the flow reports it, because d_cosim draws no current
 .param controller_uw=10
 .include channel_frames.cir
-* This deck keeps ngspice's first direct Newton solve: with noopiter its transient stopped with
-* 'timestep too small' 25.47 us in, inside a clock edge, at tt (whole run), its only corner
+* No noopiter here (channel_frames.cir): with it this deck stopped with 'timestep too small'
+* 25.47 us in, inside a clock edge, at tt (whole run), its only corner
 
 * CODES AND LEVELS AT IN
 .meas tran code_1 find par('1000*i(Vcount)') at={t0+1*64*tclk+30n}
