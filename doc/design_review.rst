@@ -257,3 +257,8 @@ in signoff/pending with their reasons.
      - high
      - Bank tracks in segments, shields between rows, lvl flanks matched to each bank.
      - Rows trim_step_largest, trim_step_positive.
+   * - Gain change
+     - The first frame after the gain pin changes read 8 LSB off at tt and was marked valid.
+     - medium
+     - Discard the first frame after a change of the gain pin.
+     - README (use).

@@ -35,7 +35,7 @@ schematics. The worst corner is given.
 | Gain-10 slope for 1.1 mV steps at IN, trim code 11 (the DAC schematic's best code at tt), IN steps of 10 to 13 mV; holds on a trimmed channel, not at code 32 | 17.86 to 19.74 LSB | 18.89 LSB (tt) | gain10 |
 | Power at 100 kS/s, termination and the controller's 10 uW budget included | 80 uW | 63.7 uW (tt) | gain10 |
 | Termination current, IN 0.25 to 1.0 V | 5 uA within 5% | 2.1% (ss_hot) | termination |
-| Preamp settling, gain 1, 600 ns after a full-range step, the macro as VP's load and the sensor's follower on IN | 300 uV | 67 uV (tt) | preamp_step |
+| Preamp settling, gain 1, 600 ns after a full-range step, the macro as VP's load and the sensor's follower (below) on IN | 300 uV | 67 uV (tt) | preamp_step |
 | Preamp settling, gain 10, the same load | 300 uV | 188 uV (ss_cold) | preamp_step |
 | Phase margin, gain 1 | 60 deg | 62.4 deg (tt) | preamp_loop |
 | Phase margin, gain 10 | 60 deg | 79.3 deg (ff_hot) | preamp_loop |
@@ -75,6 +75,13 @@ schematics. The worst corner is given.
 
 At tt the channel converts the four Inject levels (50, 190, 330 and 470 mV at gain 1, trim code 32)
 to codes 141, 379, 624 and 864, and 0.4 V on Inject to 743 in two consecutive frames.
+
+The settling rows assume the sensor's source follower of preamp_step: a thick-oxide NMOS of W/L
+10/0.5 um on the 2.5 V sensor supply, carrying the termination's 5 uA, with 100 fF on IN. After a
+step the termination's current relaxes over microseconds, and IN follows that change through the
+follower's transconductance, ten times over at VP at gain 10, so the settling figures depend on the
+follower. A weaker follower, 2/1 um at the same current, was seen to miss the gain-10 settling row
+at ss, 1.32 V and 85 C (preamp_step with the follower changed, schematics).
 
 The rows not met, and the parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which `make check` prints. The trim procedure, the real-number model and the
@@ -144,6 +151,11 @@ against about 375 in the frames after it), and after a 20 us ramp the first fram
 (power-up runs of the channel deck, schematics). The controller marks the first frame valid
 regardless. The channel benches hold reset for 32 clocks after an operating point, and even there
 the first frame's held level sits up to 0.16 LSB below the later frames'.
+
+The first frame after a change of the gain pin is to be discarded too. At tt, with the gain pin
+switched from 1 to 10 between frames and the same input, the first frame at gain 10 read 8 LSB from
+the next one, and the controller marked it valid (a copy of the channel deck with the gain switched
+between frames, schematics, run outside CI). No row of the specification limits this error.
 
 `make bench BENCH=ratio CORNER=ss_cold` runs one bench at one corner while designing. `make layout`
 draws sar_core (build/layout/sar_core.gds) with Magic from layout/sar_core.tcl, and `make picture`
